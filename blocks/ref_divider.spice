@@ -1,0 +1,67 @@
+* ----------------------------------------------------------------------------
+* ref_divider.spice  calibration steps dV and k dV, with swap quad
+* ----------------------------------------------------------------------------
+* One res_high_po string on VREF (1.20 V, ~23 uA) around a 1.0 V common mode.
+* The inner taps are whole units of w=2.85 l=1.5 (~314 ohm), 6 + 7 + 6, so
+* dV ~50 mV and k = 19/7 exactly. SWAP = 1 exchanges VIP/VIN and VKP/VKN,
+* which flips both steps for the second search pass.
+
+.subckt ref_divider VREF SWAP VIP VIN VKP VKN VDD VSS
+
+* top and bottom of the string, common mode ~1.0 V
+XRT   VREF NKP  VSS sky130_fd_pr__res_high_po w=0.69 l=11.2 ; ~5.8 kohm
+XRB1  NKN  NB1  VSS sky130_fd_pr__res_high_po w=0.69 l=20.7 ; four of ~10.3 kohm
+XRB2  NB1  NB2  VSS sky130_fd_pr__res_high_po w=0.69 l=20.7
+XRB3  NB2  NB3  VSS sky130_fd_pr__res_high_po w=0.69 l=20.7
+XRB4  NB3  VSS  VSS sky130_fd_pr__res_high_po w=0.69 l=20.7
+
+* k dV above: 6 units
+XRA1  NKP  NA1  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRA2  NA1  NA2  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRA3  NA2  NA3  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRA4  NA3  NA4  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRA5  NA4  NA5  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRA6  NA5  NIP  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+
+* dV: 7 units
+XRD1  NIP  ND1  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRD2  ND1  ND2  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRD3  ND2  ND3  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRD4  ND3  ND4  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRD5  ND4  ND5  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRD6  ND5  ND6  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRD7  ND6  NIN  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+
+* k dV below: 6 units
+XRC1  NIN  NC1  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRC2  NC1  NC2  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRC3  NC2  NC3  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRC4  NC3  NC4  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRC5  NC4  NC5  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRC6  NC5  NKN  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+
+* swap control
+XIS   SWAP VSS VSS VDD VDD SWB sky130_fd_sc_hd__inv_1
+XIT   SWB  VSS VSS VDD VDD SWT sky130_fd_sc_hd__inv_1
+
+* swap quad: straight when SWAP = 0
+XNIP  NIP  SWB  VIP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; gates only downstream
+XPIP  NIP  SWT  VIP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNIN  NIN  SWB  VIN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPIN  NIN  SWT  VIN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNKP  NKP  SWB  VKP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPKP  NKP  SWT  VKP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNKN  NKN  SWB  VKN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPKN  NKN  SWT  VKN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+
+* swap quad: crossed when SWAP = 1
+XNXI1 NIP  SWT  VIN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPXI1 NIP  SWB  VIN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNXI2 NIN  SWT  VIP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPXI2 NIN  SWB  VIP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNXK1 NKP  SWT  VKN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPXK1 NKP  SWB  VKN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNXK2 NKN  SWT  VKP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPXK2 NKN  SWB  VKP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+
+.ends ref_divider

@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# calib.py  figures of the power-up calibration record
+# ----------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+from . import waves
+from .meas import MeasurementError
+
+# cal.sp writes these after time
+NAMES = ["done", *waves.BITS, "swap", "cmp", "ovr", "rstn", "residual", "power"]
+OVERRIDE = 6e-6       # tovr of benches/cal.sp
+POWER = (5.0e-6, 5.5e-6)
+
+
+def figures(record, vdd, override=OVERRIDE):
+    """Search and sweep figures of one cal record (see benches/cal.sp)."""
+    cycles, rise = waves.settle(record, vdd)
+    if rise > POWER[0]:
+        raise MeasurementError(f"DONE rose at {rise * 1e6:.3f} us, after the power window")
+    code = waves.code_at(record, POWER[1], vdd)
+    unknown = waves.unknown_levels(record, vdd, waves.RELEASE + 5e-9, override - 400e-9, ["done", *waves.BITS, "swap"])
+    r0, r1, c0, c1 = waves.sweep(record, vdd, override)
+    best, mean = waves.best_code(r0, r1)
+    return {
+        "settle_cycles": cycles,
+        "code": code,
+        "best_code": best,
+        "code_error_lsb": abs(code - best),
+        "residual_mv": float(mean[code]),
+        "power_mw": waves.supply_power_mw(record, *POWER),
+        "cmp_code0": int(c0[0]),
+        "cmp_code31": int(c0[31]),
+        "unknown_outputs": unknown,
+    }
+
+
+def main(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else 1.8
+    record = waves.read_wrdata(Path(folder) / "cal.dat", NAMES)
+    for name, value in figures(record, vdd).items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    except (MeasurementError, KeyError) as error:
+        print(f"Error: cal record: {error}")
+        sys.exit(1)

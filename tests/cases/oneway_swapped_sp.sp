@@ -1,0 +1,20 @@
+* ----------------------------------------------------------------------------
+* oneway_swapped_sp.sp  one-way transconductor, port numbers swapped
+* ----------------------------------------------------------------------------
+* The one-way test network, with port 1 on its output.
+
+vp1 p1 0 dc 0 ac 1 portnum 2 z0 50
+vp2 p2 0 dc 0 ac 1 portnum 1 z0 50
+
+rin  p1 0  50
+gfw  p2 0  p1 0 0.1265
+rout p2 0  50
+rrev p1 p2 10k
+
+.control
+sp lin 200 0.1e9 20e9
+* wrs2p takes the reference impedance from a vector Rbase, which sp does not make
+let Rbase = 50
+wrs2p oneway_swapped.s2p
+.endc
+.end
