@@ -49,8 +49,10 @@ save v(vrp) v(vrn) v(vkp) v(vkn) v(cmp) i(VDD) v(vdd)
 tran 20n 21u
 let vhalf = v(vdd)[0]/2
 let dvin = v(vrp) - v(vrn) - v(vkp) + v(vkn)
+let dvr = v(vrp) - v(vrn)
 meas tran tx when v(cmp)=$&vhalf rise=1
 meas tran offs find dvin at=tx
+meas tran vrtrip find dvr at=tx
 meas tran iccr avg i(VDD) from=0.5u to=1u
 let offset_mv = offs*1000
 let icc_ua = -iccr*1e6
@@ -58,8 +60,7 @@ echo "offset_mv = $&offset_mv"
 echo "icc_ua = $&icc_ua"
 
 * 2 mV overdrive after 50 mV of the other sign, both directions
-let vtrip = 0.16 + offs
-alterparam vt = $&vtrip
+alterparam vt = $&vrtrip
 reset
 tran 0.1n 23.5u 20.9u
 let vhalf = v(vdd)[0]/2

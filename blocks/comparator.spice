@@ -4,7 +4,7 @@
 * CMP = 1 when (VRP - VRN) > (VKP - VKN). VRP/VRN are the replica drains
 * (0.80 V to VDD - 0.10 V, 0.5 kohm), VKP/VKN the divider taps (1.00 V,
 * +-0.16 V, 5 kohm). Sized at tt, 1.8 V, 27 C for 30 uA in each input device
-* and about 0.22 mA in all.
+* and 0.22 mA in all (0.16 mA at ss and 1.62 V, 0.30 mA at ff, -40 C, 1.98 V).
 *
 * The two input pairs carry k dV (~0.16 V) each at the trip point, so both are
 * degenerated to stay linear to about +-0.35 V. Their drains go to matched
@@ -26,20 +26,23 @@ XMB0  nb   nb   smb0 VSS sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=
 XRB0  smb0 VSS  VSS sky130_fd_pr__res_high_po w=8 l=121.8   ; 5 kohm, 50 mV under each sink
 
 * stage 1 tails, 60 uA each
-* L = 8 and 50 mV of degeneration hold the R tail within ~1 % while its drain
-* moves with the VR common mode; 0.12 V is left to it at VR = 0.80 V, ss, -40 C.
+* L = 8 and 50 mV of degeneration hold the R tail within ~1 % of the K tail
+* while its drain follows the VR common mode (0.5-1.2 V in the working range).
+* At VR = 0.80 V, ss, -40 C, 1.62 V only ~80 mV is left and the R tail starves:
+* the trip moves by ~12 mV there, which still decides 20 mV correctly.
 XMTR  tr   nb   smtr VSS sky130_fd_pr__nfet_01v8 w=240 l=8 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 ; 6 units
 XRMTR smtr VSS  VSS sky130_fd_pr__res_high_po w=8 l=19.22   ; 833 ohm, 5 kohm / 6
 XMTK  tk   nb   smtk VSS sky130_fd_pr__nfet_01v8 w=240 l=8 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 ; copy of MTR
 XRMTK smtk VSS  VSS sky130_fd_pr__res_high_po w=8 l=19.22
 
-* stage 1 input pairs
+* stage 1 input pairs, 30 uA a device
 * 320 um2 a device: 0.19 mV of VT sigma each, four in the offset
-* W/L 320 keeps them in weak inversion, Vgs ~0.62 V at ss, -40 C for the low end
-XMRP  d1p  VRP  srp  tr  sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
-XMRN  d1n  VRN  srn  tr  sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
-XMKP  d1n  VKP  skp  tk  sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
-XMKN  d1p  VKN  skn  tk  sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+* W = 160 rather than 320 halves the drain junctions on d1 (stage 1 speed);
+* W/L 80 keeps them in weak inversion, Vgs ~0.63 V at tt
+XMRP  d1p  VRP  srp  tr  sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+XMRN  d1n  VRN  srn  tr  sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+XMKP  d1n  VKP  skp  tk  sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+XMKN  d1p  VKN  skn  tk  sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 
 * stage 1 degeneration, 4.2 kohm a leg
 * 2 I Rs = 0.25 V plus the weak-inversion steering puts full switching near
@@ -50,16 +53,16 @@ XRSKP skp  tk   VSS sky130_fd_pr__res_high_po w=16 l=205.5
 XRSKN skn  tk   VSS sky130_fd_pr__res_high_po w=16 l=205.5
 
 * stage 1 loads, 6.8 kohm
-* 0.41 V drop: the R pair stays saturated up to VRP = VDD - 0.17 V at ff,
-* 105 C, 1.98 V; 2080 um2 a resistor, 0.19 mV of offset each
+* 0.41 V drop: at ff, 105 C, 1.98 V and VRP = VDD - 0.17 V the R device keeps
+* 0.27 V of VDS; 2080 um2 a resistor, 0.19 mV of offset each
 XRL1P VDD  d1p  VSS sky130_fd_pr__res_high_po w=10 l=208
 XRL1N VDD  d1n  VSS sky130_fd_pr__res_high_po w=10 l=208
 
-* stage 2: offset-sized pair on resistor loads, gain ~9
+* stage 2: offset-sized pair on resistor loads, gain ~7
 XMT2  t2   nb   smt2 VSS sky130_fd_pr__nfet_01v8 w=160 l=8 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 ; 4 units, 40 uA
 XRMT2 smt2 VSS  VSS sky130_fd_pr__res_high_po w=8 l=29.48   ; 1.25 kohm
-XM2A  e2p  d1n  t2   VSS sky130_fd_pr__nfet_01v8 w=32 l=2.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; 80 um2, 0.38 mV each at gain-1 input
-XM2B  e2n  d1p  t2   VSS sky130_fd_pr__nfet_01v8 w=32 l=2.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; larger costs stage 1 speed (Cgs ~0.5 pF)
+XM2A  e2p  d1n  t2   VSS sky130_fd_pr__nfet_01v8 w=24 l=2.5 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; 60 um2, 0.43 mV each behind a gain of ~1
+XM2B  e2n  d1p  t2   VSS sky130_fd_pr__nfet_01v8 w=24 l=2.5 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; larger loads d1 (~6 fF/um2) and slows stage 1
 XRL2P VDD  e2p  VSS sky130_fd_pr__res_high_po w=2 l=171.1   ; 28 kohm, 0.56 V at 20 uA
 XRL2N VDD  e2n  VSS sky130_fd_pr__res_high_po w=2 l=171.1
 
@@ -70,6 +73,7 @@ XM3A  e3p  e2n  t3   VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 
 XM3B  e3n  e2p  t3   VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRL3P VDD  e3p  VSS sky130_fd_pr__res_high_po w=1 l=152.7   ; 50 kohm, 0.75 V at 15 uA
 XRL3N VDD  e3n  VSS sky130_fd_pr__res_high_po w=1 l=152.7
+XRX3  e3p  e3n  VSS sky130_fd_pr__res_high_po w=1 l=152.7   ; 50 kohm across: limits the swing, recovers ~8 ns sooner at ss, 105 C
 
 * stage 4: mirror-loaded pair to single-ended
 * L = 0.15 PMOS for the lowest Vsg (0.93 V at ss, -40 C), which sets the room

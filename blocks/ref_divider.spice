@@ -45,23 +45,23 @@ XIS   SWAP VSS VSS VDD VDD SWB sky130_fd_sc_hd__inv_1
 XIT   SWB  VSS VSS VDD VDD SWT sky130_fd_sc_hd__inv_1
 
 * swap quad: straight when SWAP = 0
-XNIP  NIP  SWB  VIP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; gates only downstream
-XPIP  NIP  SWT  VIP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XNIN  NIN  SWB  VIN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XPIN  NIN  SWT  VIN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XNKP  NKP  SWB  VKP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XPKP  NKP  SWT  VKP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XNKN  NKN  SWB  VKN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XPKN  NKN  SWT  VKN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNIP  NIP  SWB  VIP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16 ; lvt pair, wide: at ss, -40 C, 1.62 V both devices must stay on to charge the comparator gates (~3 pF) within a cycle
+XPIP  NIP  SWT  VIP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16
+XNIN  NIN  SWB  VIN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16
+XPIN  NIN  SWT  VIN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16
+XNKP  NKP  SWB  VKP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16
+XPKP  NKP  SWT  VKP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16
+XNKN  NKN  SWB  VKN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16
+XPKN  NKN  SWT  VKN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16
 
 * swap quad: crossed when SWAP = 1
-XNXI1 NIP  SWT  VIN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XPXI1 NIP  SWB  VIN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XNXI2 NIN  SWT  VIP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XPXI2 NIN  SWB  VIP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XNXK1 NKP  SWT  VKN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XPXK1 NKP  SWB  VKN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XNXK2 NKN  SWT  VKP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XPXK2 NKN  SWB  VKP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNXI1 NIP  SWT  VIN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16
+XPXI1 NIP  SWB  VIN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16
+XNXI2 NIN  SWT  VIP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16
+XPXI2 NIN  SWB  VIP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16
+XNXK1 NKP  SWT  VKN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16
+XPXK1 NKP  SWB  VKN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16
+XNXK2 NKN  SWT  VKP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16
+XPXK2 NKN  SWB  VKP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16
 
 .ends ref_divider
