@@ -270,8 +270,7 @@ def main(name):
     except (MeasurementError, spice.SimulationError) as error:
         print(f"Error: bench {name}: {error}")
         return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    waves.show(figures)
     return 0
 
 

@@ -2,7 +2,6 @@
 # calib.py  figures of the power-up calibration record
 # ----------------------------------------------------------------------------
 import os
-import sys
 from pathlib import Path
 
 from . import waves
@@ -39,13 +38,8 @@ def figures(record, vdd, override=OVERRIDE):
 def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else 1.8
     record = waves.read_wrdata(Path(folder) / "cal.dat", NAMES)
-    for name, value in figures(record, vdd).items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    waves.show(figures(record, vdd))
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    except (MeasurementError, KeyError) as error:
-        print(f"Error: cal record: {error}")
-        sys.exit(1)
+    waves.post(main, "cal record")

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import math
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -53,13 +52,8 @@ def figures(record, vdd):
 def main(folder):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     record = waves.read_wrdata(Path(folder) / "whole.dat", NAMES)
-    for name, value in figures(record, vdd).items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    waves.show(figures(record, vdd))
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    except (MeasurementError, KeyError) as error:
-        print(f"Error: whole record: {error}")
-        sys.exit(1)
+    waves.post(main, "whole record")

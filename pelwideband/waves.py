@@ -2,6 +2,8 @@
 # waves.py  transient records of the calibration benches
 # ----------------------------------------------------------------------------
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -168,3 +170,18 @@ def supply_power_mw(record, start, stop):
     if inside.sum() < 2:
         raise MeasurementError(f"no samples between {start:.3g} and {stop:.3g} s")
     return float(1e3 * np.trapezoid(-record["power"][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def show(figures):
+    """Print figures as the `name = value` lines that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def post(main, what):
+    """Run a bench's post step on the run folder (argument or $SIGNOFF_DIR); a bad record exits 1 with its reason."""
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    except (MeasurementError, KeyError) as error:
+        print(f"Error: {what}: {error}")
+        sys.exit(1)

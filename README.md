@@ -33,11 +33,39 @@ d_cosim, with kit buffers on every digital line.
 
 The figures below come from the schematic (no layout is drawn yet), from the
 benches of `signoff/pelwideband.toml`, in the run named in the last column.
-"CI" is `signoff run signoff/pelwideband.toml` as `.ci/run` calls it; its
-tables are written to `build/signoff/pelwideband/spec/table.md` and
-`values.csv`.
+"CI" is `signoff run signoff/pelwideband.toml` as `.ci/run` calls it on a
+clean clone of this revision; its tables are written to
+`build/signoff/pelwideband/spec/table.md` and `values.csv`.
 
-RESULTS_TABLE
+The table gives the worst value over the corners tt (1.8 V, 27 C), ss_hot
+(1.62 V, 105 C, res/cap high), ss_cold (1.62 V, -40 C, res/cap high) and
+ff_cold (1.98 V, -40 C, res/cap low), with the corner where it falls.
+
+| Row | Limit | Worst (schematic) | At | Run |
+|---|---|---|---|---|
+| S21, 2.0-4.0 GHz, after calibration | >= 9 dB | 10.54 dB | ss_hot | CI, bench amp |
+| S11, 2.0-4.0 GHz | <= -5 dB | -6.50 dB | ff_cold | CI, bench amp |
+| NF, 2.0-4.0 GHz, .noise | <= 5.5 dB | 3.50 dB | ss_hot | CI, bench noise |
+| Rollett K, 0.1-20 GHz, codes cal/0/31 | > 1 | 63.5 | ff_cold | CI, bench amp |
+| abs(Delta), 0.1-20 GHz | < 1 | 0.984 | ff_cold | CI, bench amp |
+| Bias loop phase margin, codes 0/12/31 | >= 60 deg | 78.8 deg | tt | CI, bench biasloop |
+| Calibration cycles after reset release | <= 40 | 26 | all | CI, bench cal |
+| Code error against the 32-code sweep | <= 2 LSB | 1 LSB | ss_cold, ss_hot, ff_cold | CI, bench cal |
+| Code error under mismatch, 20 samples at tt | <= 2 LSB | 1 LSB | tt | CI, bench cal |
+| Comparator offset sigma, 30 samples | <= 1.5 mV | 0.82 mV | tt | `signoff sim signoff/pelwideband.toml cmpoff --samples 30` |
+| Supply power after calibration | <= 30 mW at tt | 21.4 mW | tt | CI, bench cal |
+| Whole IP: calibration then 3 GHz gain (whole_tt) | >= 9 dB | 15.13 dB | tt | CI, bench whole |
+| Whole IP at every corner (whole) | >= 9 dB | 13.38 dB | ss_hot | CI, bench whole |
+| Trimmed S21 at 3 GHz, spread from tt (goal) | <= 1.5 dB | 1.75 dB, unmet | ss_hot | CI, bench amp |
+| Untrimmed S21 at 3 GHz, spread (printed) | - | 1.75 dB | ss_hot | CI, bench amp |
+| Input P1dB at 3 GHz (stretch) | >= -18 dBm | -19.6 dBm, unmet | tt | CI, bench p1db |
+| S11 stretch | <= -10 dB | -6.50 dB, unmet | ff_cold | CI, bench amp |
+| Code held from -40 C, measured at 105 C (drift_s21) | >= 9 dB | 8.36 dB, unmet | ss_cold | CI, bench drift |
+| Model S21 against transistors | <= 0.5 dB | not built | - | - |
+
+The calibrated codes are 12 at tt and ss_hot, 6 at ss_cold and 13 at
+ff_cold. S21 at 3 GHz after calibration is 15.24, 13.49, 14.33 and 16.54 dB
+at those corners. The supply power is 13.2 to 25.1 mW over the corners.
 
 A row of the specification that is not met, or whose part is not built yet,
 is listed in `signoff/pending` with its reason, and `.ci/run` prints that list.
