@@ -3,13 +3,14 @@ cal: power-up calibration, then an override sweep of all 64 code and swap words
 * cal.sp  power-up trim search and the 32-code DC sweep
 * ----------------------------------------------------------------------------
 * The search runs from reset release (2 us) to DONE (<= 4.6 us). From 6 us
-* the override steps through word n = {swap, code} every 200 ns; post reads
-* cal.dat and prints the figures.
+* the override steps through word n = {swap, code} every 200 ns; at 18.9 us
+* OVR falls and the search runs again. post reads cal.dat and prints the
+* figures.
 
 .param vdd=1.8 tovr=6u tone=0 ftone=3e9 tdelay=0
 .include rig.inc
 
-.tran 1n 19u
+.tran 1n 22.6u
 .options method=gear
 
 .control

@@ -11,8 +11,6 @@
 * supply, references
 Vsup  vsup 0   PWL(0 0 1u {vdd})
 Rsup  vsup vdd 0.05
-Iref  iref 0   PWL(0 0 1u 10u)
-Rirf  iref 0   10meg
 Vref  vrefs 0  PWL(0 0 1u 1.2)
 Rref  vrefs vref 100
 
@@ -22,8 +20,9 @@ Rclk  clks clk 50
 Vrst  rsts 0   PWL(0 0 2u 0 2.001u {vdd})
 Rrst  rsts rstn 50
 
-* override: OVR rises 300 ns before the first word; word n holds from tovr + n 200 ns
-Vovr  ovrs 0   PWL(0 0 {tovr-300n} 0 {tovr-299n} {vdd})
+* override: OVR rises 300 ns before the first word; word n holds from tovr + n 200 ns;
+* OVR falls 100 ns after the last word, and the search runs again
+Vovr  ovrs 0   PWL(0 0 {tovr-300n} 0 {tovr-299n} {vdd} {tovr+12.9u} {vdd} {tovr+12.901u} 0)
 Rovr  ovrs ovr 1k
 Vow0  ow0s 0   PULSE(0 {vdd} {tovr+200n} 1n 1n {200n-1n} 400n)
 Vow1  ow1s 0   PULSE(0 {vdd} {tovr+400n} 1n 1n {400n-1n} 800n)
@@ -44,5 +43,5 @@ Xfsm  clk rstn cmp ovr ow5 ow4 ow3 ow2 ow1 ow0 code4 code3 code2 code1 code0 swa
 * the IP between 50-ohm ports
 Vrf   rfs  0   SIN(0 {tone} {ftone} {tdelay})
 Rrf   rfs  rfin 50
-Xip   rfin rfout iref vref code4 code3 code2 code1 code0 swap cmp vdd 0 pelwideband
+Xip   rfin rfout vref code4 code3 code2 code1 code0 swap cmp vdd 0 pelwideband
 Rout  rfout 0  50

@@ -2,8 +2,8 @@
 * stage1.spice  input stage M1 with its 1/8-scale replica pair
 * ----------------------------------------------------------------------------
 * Sized at tt, code 12: I(M1) 6.2 mA, 12.3 uA/um, replica 0.77 mA a side.
-* RL, RS are whole units of res_high_po w=2.85 l=1.5 (about 314 ohm): RL = 3 in
-* parallel, RS = 1 a side, so RS/RL = 3 exactly.
+* RL, RS are whole units of res_high_po w=2.85 l=1.5 (about 314 ohm): RL = 4 in
+* parallel, RS = 1 a side, so RS/RL = 4 exactly.
 * VRP is MRN's drain, so VRP - VRN = +gm_r RS (VIP - VIN).
 * LPK (shunt peaking) sits off-core between PK1 and VDD.
 
@@ -16,9 +16,10 @@ XM1   D1  G1  S1  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=480 nf=96 AD=69.6 AS=
 XRB1  G1  VB1 VSS sky130_fd_pr__res_high_po w=1.41 l=20 ; ~4.9 kohm, isolates VB1's decoupling from the input
 
 * load, shunt-peaked by LPK
-XRL1  PK1 D1  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5 ; three units in parallel, ~105 ohm
+XRL1  PK1 D1  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5 ; four units in parallel, ~79 ohm: w RL C_D1 ~1.3 at 3 GHz, so the load follows RL more than the 105-ohm load did
 XRL2  PK1 D1  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
 XRL3  PK1 D1  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRL4  PK1 D1  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
 
 * replica pair, each M1/8 at M1's density
 XMRP  VRN VIP ST  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=12 AD=8.7 AS=10.15 PD=63.48 PS=74.06 ; 12 x 5 um, same finger as M1
@@ -27,6 +28,6 @@ XRSP  VDD VRN VSS sky130_fd_pr__res_high_po w=2.85 l=1.5 ; one unit, drop ~0.24 
 XRSN  VDD VRP VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
 
 * replica tail, 24 x the tail diode in trim_dac
-XMT   ST  ITAIL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=96 nf=24 AD=13.92 AS=15.08 PD=102.96 PS=111.54 ; 24 x MTD, 1.48 mA with VDS ~0.35 V
+XMT   ST  ITAIL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=288 nf=72 AD=41.76 AS=42.92 PD=308.88 PS=317.46 ; 24 x MTD, 1.48 mA; wide, so it stays saturated at VDS ~0.35 V up to code 31 at ss, 105 C
 
 .ends stage1

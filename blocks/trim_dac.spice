@@ -35,40 +35,40 @@ XMS2  NS   CB2  D2  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 
 XMS3  NS   CB3  D3  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XMS4  NS   CB4  D4  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
-* DAC sum into an NMOS diode, copied to the bank and the sinks
-XMN1  NS   NS   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XMN2  VQC  NS   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 AD=2.32 AS=3.48 PD=17.16 PS=25.74 ; 4 x I_dac
+* DAC sum into an NMOS diode, copied to the bank and the sinks; a unit
+* is 2 fingers of 4/2 um, so MN2 keeps VDSAT ~0.2 V at code 31, ss 105 C
+XMN1  NS   NS   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 AD=1.16 AS=2.32 PD=8.58 PS=17.16
+XMN2  VQC  NS   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=32 nf=8 AD=4.64 AS=5.8 PD=34.32 PS=42.9 ; 4 x I_dac
 
-* PMOS cascode bank, self-biased: RQ drops ~0.18 V at code 12
-XMP1  A1   VQ   VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74 ; 4 units of 2/0.5 um
-XMP1C VQ   VQC  A1  VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74
-XRQ   VQ   VQC  VSS sky130_fd_pr__res_high_po w=0.69 l=7 ; ~5 kohm
+* PMOS cascode bank, self-biased: RQ drops ~0.1 V at code 12. A unit is
+* 2 fingers of 2/0.5 um: at 1 finger the bank's VSG put MN2 in triode
+* from code 19 at ss 105 C (notes/layout-trim_dac-bank-headroom.md)
+XMP1  A1   VQ   VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=8 AD=2.32 AS=2.9 PD=18.32 PS=22.9 ; 4 units
+XMP1C VQ   VQC  A1  VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=8 AD=2.32 AS=2.9 PD=18.32 PS=22.9
+XRQ   VQ   VQC  VSS sky130_fd_pr__res_high_po w=0.69 l=3.5 ; ~2.5 kohm
 
-XMPB1  AB1  VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=28 nf=14 AD=4.06 AS=4.64 PD=32.06 PS=36.64 ; 14 units to MB1
-XMPB1C P    VQC AB1 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=28 nf=14 AD=4.06 AS=4.64 PD=32.06 PS=36.64
-XMPGA  AG   VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; 2 units to MCD
-XMPGB  AG   VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XMPGCA G    VQC AG  VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XMPGCB G    VQC AG  VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XMPT   AT   VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=14 nf=7 AD=2.32 AS=2.32 PD=18.32 PS=18.32 ; 7 units to the tail diode
-XMPTC  ITAIL VQC AT VDD sky130_fd_pr__pfet_01v8 L=0.5 W=14 nf=7 AD=2.32 AS=2.32 PD=18.32 PS=18.32
-XMPB2  AB2  VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=28 nf=14 AD=4.06 AS=4.64 PD=32.06 PS=36.64 ; 14 units to the MB2 stack
-XMPB2C VB2  VQC AB2 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=28 nf=14 AD=4.06 AS=4.64 PD=32.06 PS=36.64
-XMPCA  AC   VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; 2 units to the VC2 diode
-XMPCB  AC   VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XMPCCA VC2  VQC AC  VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XMPCCB VC2  VQC AC  VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMPB1  AB1  VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=56 nf=28 AD=8.12 AS=8.7 PD=64.12 PS=68.7 ; 14 units to MB1
+XMPB1C P    VQC AB1 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=56 nf=28 AD=8.12 AS=8.7 PD=64.12 PS=68.7
+XMPG   AG   VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74 ; 2 units to MCD
+XMPGC  G    VQC AG  VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74
+XMPT   AT   VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=28 nf=14 AD=4.06 AS=4.64 PD=32.06 PS=36.64 ; 7 units to the tail diode
+XMPTC  ITAIL VQC AT VDD sky130_fd_pr__pfet_01v8 L=0.5 W=28 nf=14 AD=4.06 AS=4.64 PD=32.06 PS=36.64
+XMPB2  AB2  VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=56 nf=28 AD=8.12 AS=8.7 PD=64.12 PS=68.7 ; 14 units to the MB2 stack
+XMPB2C VB2  VQC AB2 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=56 nf=28 AD=8.12 AS=8.7 PD=64.12 PS=68.7
+XMPC   AC   VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74 ; 2 units to the VC2 diode
+XMPCC  VC2  VQC AC  VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74
 
 * stage-1 reference: MB1 = M1/48 takes 14 bank units through the cascode
-* MCB, whose gate G sits one VGS above Y; Y hangs under 18 units (48 x
-* (RL + LPK loss)) and carries 14 I_dac, so X = Y follows D1 with VDD, code
-* and corner. MF lifts P above X, so MB1 is a diode through MCB.
+* MCB, whose gate G sits one VGS above Y; Y hangs under 13 units (48 x
+* (RL + LPK loss): 79 + 7 ohm) and carries 14 I_dac, so X = Y follows D1
+* with VDD, code and corner. MF lifts P above X, so MB1 is a diode through
+* MCB.
 XMB1  X    VB1  VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 AD=1.45 AS=2.9 PD=10.58 PS=21.16 ; 2 x 5 um, M1's finger
 XMCB  P    G    X   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=14 nf=2 AD=2.03 AS=4.06 PD=14.58 PS=29.16 ; 14 units
 XMF   VDD  P    VB1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58 ; VGS ~0.45 V
-XMNF  VB1  NS   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 AD=2.32 AS=3.48 PD=17.16 PS=25.74 ; 4 x I_dac, so VB1's pole sits well above the loop's crossover
+XMNF  VB1  NS   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=32 nf=8 AD=4.64 AS=5.8 PD=34.32 PS=42.9 ; 4 x I_dac, so VB1's pole sits well above the loop's crossover
 XMCD  G    G    Y   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; MCB/7 at 2 units, same VGS
-XMNB  Y    NS   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=64 nf=16 AD=9.28 AS=10.44 PD=68.64 PS=77.22 ; 16 x I_dac: string plus MCD
+XMNB  Y    NS   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=128 nf=32 AD=18.56 AS=19.72 PD=137.28 PS=145.86 ; 16 x I_dac: string plus MCD
 XRLR1  VDD  NY1  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
 XRLR2  NY1  NY2  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
 XRLR3  NY2  NY3  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
@@ -81,12 +81,7 @@ XRLR9  NY8  NY9  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
 XRLR10 NY9  NY10 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
 XRLR11 NY10 NY11 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
 XRLR12 NY11 NY12 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR13 NY12 NY13 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR14 NY13 NY14 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR15 NY14 NY15 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR16 NY15 NY16 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR17 NY16 NY17 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR18 NY17 Y    VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XRLR13 NY12 Y    VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
 
 
 XCB1  VB1  VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; ~0.5 pF, RF ground for RB1
@@ -99,6 +94,6 @@ XCB2  VB2  VSS  sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; ~1 pF
 XMC2  VC2  VC2  VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.5 nf=1 AD=0.435 AS=0.435 PD=3.58 PS=3.58 ; VGS ~1.0 V at 2 units
 
 * replica tail diode
-XMTD  ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; MT = 24 x
+XMTD  ITAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=3 AD=2.32 AS=2.32 PD=17.16 PS=17.16 ; 3 x 4 um, MT = 24 x stays
 
 .ends trim_dac

@@ -51,9 +51,10 @@ def rig(folder):
     return harness + fixture
 
 
-def calibrate(context):
-    """The code that the FSM finds after power-up at this corner and sample."""
-    deck = context.preamble("* power-up calibration") + ".param tovr=1 tone=0 ftone=3e9 tdelay=0\n" + rig(context.folder)
+def calibrate(context, temp=None):
+    """The code that the FSM finds after power-up at this corner and sample, or at another temperature."""
+    deck = context.preamble("* power-up calibration") + (f".temp {temp:g}\n" if temp is not None else "")
+    deck += ".param tovr=1 tone=0 ftone=3e9 tdelay=0\n" + rig(context.folder)
     deck += f""".tran 1n {DONE_BY + 0.1e-6:.3g}
 .options method=gear
 .control
@@ -64,8 +65,10 @@ wrdata powerup.dat v(done) {' '.join(f'v({bit})' for bit in waves.BITS)}
 .endc
 .end
 """
-    spice.run(deck, context.folder, "powerup", minutes=20)
-    record = waves.read_wrdata(context.folder / "powerup.dat", ["done", *waves.BITS])
+    name = "powerup" if temp is None else f"powerup_{temp:g}"
+    deck = deck.replace("powerup.dat", f"{name}.dat")
+    spice.run(deck, context.folder, name, minutes=20)
+    record = waves.read_wrdata(context.folder / f"{name}.dat", ["done", *waves.BITS])
     cycles, _ = waves.settle(record, context.vdd)
     return waves.code_at(record, DONE_BY, context.vdd), cycles
 
@@ -77,13 +80,12 @@ def fixed_code(code):
     return f"""{bits}
 Vsup  vsup 0  {{vdd}}
 Rsup  vsup vdd 0.05
-Iref  iref 0  10u
-Rirf  iref 0  10meg
 Vref  vrefs 0 1.2
 Rref  vrefs vref 100
 {pins}
 Xts   0 0 0 vdd vdd swap sky130_fd_sc_hd__buf_2
-Xip   rfin rfout iref vref code4 code3 code2 code1 code0 swap cmp vdd 0 pelwideband
+Xip   rfin rfout vref code4 code3 code2 code1 code0 swap cmp vdd 0 pelwideband
+.nodeset v(xip.xbg.vn)=0.65
 """
 
 
@@ -107,6 +109,7 @@ def amp(context):
     code, cycles = calibrate(context)
     networks = sparams(context, code, {"cal": code, "code0": 0, "code31": 31, "reset": RESET_CODE})
     trimmed = meas.band_figures(meas.forward(networks["cal"], 2e9, 4e9))
+    edges = {"s21_2g_db": trimmed["s21_lo_db"], "s21_4g_db": trimmed["s21_hi_db"], "tilt_db": trimmed["tilt_db"]}
     untrimmed = meas.band_figures(networks["reset"])
     stable = [meas.stability(networks[label]) for label in ("cal", "code0", "code31")]
     return {
@@ -115,6 +118,7 @@ def amp(context):
         "s21_min_db": trimmed["s21_min_db"],
         "s11_max_db": trimmed["s11_max_db"],
         "s21_3g_db": trimmed["s21_3g_db"],
+        **edges,
         "s21_3g_untrimmed_db": untrimmed["s21_3g_db"],
         "k_min": min(one["k_min"] for one in stable),
         "delta_max": max(one["delta_max"] for one in stable),
@@ -126,14 +130,43 @@ def amp(context):
 TEMPERATURES = (-40.0, 105.0)
 
 
+def dac_share(code):
+    """I_dac / I0 = 0.40 + 0.04 code."""
+    return 0.40 + 0.04 * code
+
+
+def reference_currents(context, code):
+    """{temperature: I0} at both ends of the range, from operating points at a fixed code."""
+    probe = "@m.xip.xbg.xmno.msky130_fd_pr__nfet_01v8[id]"
+    control = "".join(f"option temp={t:g}\nop\nlet i0 = {probe}\necho i0_{n} = $&i0\n" for n, t in enumerate(TEMPERATURES))
+    deck = context.preamble("* I0 at both temperature ends") + fixed_code(code) + "Rin rfin 0 50\nRout rfout 0 50\n.control\n" + control + ".endc\n.end\n"
+    values = spice.values(spice.run(deck, context.folder, "reference", minutes=20))
+    currents = {t: values.get(f"i0_{n}") for n, t in enumerate(TEMPERATURES)}
+    if any(value is None or value <= 0 for value in currents.values()):
+        raise MeasurementError(f"I0 not printed, or not a sink, at both temperatures: {currents}")
+    return currents
+
+
 def drift(context):
-    """S21 with the code found at this corner's temperature, held, at the other end of the range."""
+    """S21 with the code found at this corner's temperature, held, at the other end of the range.
+
+    Also the current ratio that the loop asks for between the two ends,
+    I0(hot) (0.40 + 0.04 code_hot) / I0(cold) (0.40 + 0.04 code_cold), from a
+    second search at the other end, beside I0(hot)/I0(cold) alone.
+    """
     code, _ = calibrate(context)
     here = float(os.environ.get("SIGNOFF_TEMP", "27"))
     other = TEMPERATURES[1] if here < sum(TEMPERATURES) / 2 else TEMPERATURES[0]
     network = sparams(context, code, {"held": code}, temp=other, name="drift")["held"]
     figures = meas.band_figures(meas.forward(network, 2e9, 4e9))
-    return {"code": code, "temp_measured": other, "s21_min_db": figures["s21_min_db"], "s21_3g_db": figures["s21_3g_db"]}
+    code_other, _ = calibrate(context, temp=other)
+    cold, hot = TEMPERATURES
+    code_cold, code_hot = (code, code_other) if other == hot else (code_other, code)
+    currents = reference_currents(context, code)
+    i0_ratio = currents[hot] / currents[cold]
+    return {"code": code, "code_other": code_other, "temp_measured": other,
+            "s21_min_db": figures["s21_min_db"], "s21_3g_db": figures["s21_3g_db"],
+            "i0_ratio": i0_ratio, "loop_ratio": i0_ratio * dac_share(code_hot) / dac_share(code_cold)}
 
 
 # ---- noise -----------------------------------------------------------------
@@ -164,7 +197,7 @@ wrdata noise.dat inoise_spectrum
 
 # ---- biasloop --------------------------------------------------------------
 
-LOOPS = {"stage1": "XMB1", "stage2": "XMB2"}
+LOOPS = {"stage1": ("VB1", ("X", "VSS")), "stage2": ("VB2", ("Z", "VSS"))}       # MB1, MB2: gate, channel
 LOOP_CODES = (0, 12, 31)
 
 
@@ -178,11 +211,12 @@ def dac_net(net):
 
 
 def biasloop(context):
-    """Loop gain of each bias reference, broken at its mirror gate, and I(M1)/(8 I_replica)."""
+    """Loop gain of each bias reference, broken at its mirror gate, and I(M1)/(4 I_tail) at codes 0, 12, 31 and the calibrated code."""
+    calibrated, _ = calibrate(context)
     text = context.netlist.read_text()
-    margins, errors = [], []
-    for stage, device in LOOPS.items():
-        broken, old = loop.break_gate(text, "trim_dac", device, "brk_" + stage, "Vinj_" + stage)
+    margins = []
+    for stage, (old, ends) in LOOPS.items():
+        broken = loop.break_gate(text, "trim_dac", old, ends, "brk_" + stage, "Vinj_" + stage)
         cells = context.folder / f"cells_{stage}.spice"
         cells.write_text(broken)
         control = "".join(f"{alter(code)}ac dec 40 1e3 1e11\nlet t = -v({dac_net(old)}) / v(xip.xdac.brk_{stage})\n"
@@ -196,17 +230,25 @@ def biasloop(context):
                 raise MeasurementError(f"loop_{stage}_{code}.dat: garbled loop-gain record")
             margins.append(loop.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]))
 
-    probes = ("m1", "@m.xip.xs1.xm1.msky130_fd_pr__nfet_01v8_lvt[id]"), ("tail", "@m.xip.xs1.xmt.msky130_fd_pr__nfet_01v8[id]")
-    control = "".join(f"{alter(code)}op\n" + "".join(f"let {name}{code} = {vector}\necho {name}_{code} = $&{name}{code}\n" for name, vector in probes)
-                      for code in LOOP_CODES)
+    # the kit's model reports [id] in the direction a finger conducts, however it is listed
+    sums = {"m1": ("G1", ("D1", "S1")), "tail": ("ITAIL", ("ST", "VSS"))}
+    probes = {name: [f"@m.xip.xs1.{inst.lower()}.m{model.lower()}[id]" for inst, model in loop.mos_instances(text, "stage1", gate, ends)]
+              for name, (gate, ends) in sums.items()}
+    codes = sorted(set(LOOP_CODES) | {calibrated})
+    control = "".join(f"{alter(value)}op\n" + "".join(f"let {name}_{value} = 0\n" + "".join(f"let {name}_{value} = {name}_{value} + {vector}\n" for vector in terms)
+                                                      + f"echo {name}_{value} = $&{name}_{value}\n" for name, terms in probes.items())
+                      for value in codes)
     deck = context.preamble("* bias current ratios") + fixed_code(RESET_CODE) + "Rin rfin 0 50\nRout rfout 0 50\n.control\n" + control + ".endc\n.end\n"
     values = spice.values(spice.run(deck, context.folder, "ratio", minutes=20))
-    for code in LOOP_CODES:
-        m1, tail = values.get(f"m1_{code}"), values.get(f"tail_{code}")
+    ratios = {}
+    for value in codes:
+        m1, tail = values.get(f"m1_{value}"), values.get(f"tail_{value}")
         if m1 is None or tail is None or tail <= 0:
-            raise MeasurementError(f"no bias currents printed at code {code}")
-        errors.append(100 * (m1 / (4 * tail) - 1))
-    return {"pm_deg": min(margins), "ratio_err_pct": max(errors, key=abs)}
+            raise MeasurementError(f"no bias currents printed at code {value}")
+        ratios[value] = m1 / (4 * tail)
+    errors = [100 * (ratios[value] - 1) for value in LOOP_CODES]
+    return {"code": calibrated, "pm_deg": min(margins), "ratio_err_pct": max(errors, key=abs),
+            "ratio_cal": ratios[calibrated], "ratio_cal_err_pct": 100 * (ratios[calibrated] - 1)}
 
 
 # ---- p1db ------------------------------------------------------------------

@@ -8,27 +8,57 @@ import numpy as np
 from .meas import MeasurementError
 
 
-def break_gate(netlist, subckt, device, node, source):
-    """(netlist, old gate net) with the gate of `device` in `subckt` moved onto `node`.
-
-    The device is a four-terminal kit MOS instance (name d g s b model ...).
-    The injection source `source` (AC 1, DC 0) is placed inside the subcircuit
-    from `node` to the old gate net, so the loop stays closed at DC and opens
-    for AC. The netlist given is a copy that a bench simulates.
-    """
+def _body(netlist, subckt):
+    """(match, lines) of one subcircuit's text, or raise."""
     body = re.search(rf"(?ims)^\.subckt\s+{re.escape(subckt)}\b.*?^\.ends\b", netlist)
     if not body:
         raise MeasurementError(f"no subcircuit {subckt} in the netlist")
-    lines = body[0].split("\n")
-    hits = [i for i, line in enumerate(lines) if line.split()[:1] == [device]]
-    if len(hits) != 1:
-        raise MeasurementError(f"{subckt} holds {len(hits)} instances named {device}, not one")
-    words = lines[hits[0]].split()
-    old = words[2]
-    words[2] = node
-    lines[hits[0]] = " ".join(words)
-    lines.insert(hits[0] + 1, f"{source} {node} {old} dc 0 ac 1")
-    return netlist[:body.start()] + "\n".join(lines) + netlist[body.end():], old
+    return body, body[0].split("\n")
+
+
+def _matches(lines, gate, ends):
+    """Indices and words of the kit MOS instances with gate `gate` and channel between the nets `ends`."""
+    want = {end.lower() for end in ends}
+    found = []
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "xXmM" or "fet" not in words[5]:
+            continue
+        if words[2].lower() == gate.lower() and {words[1].lower(), words[3].lower()} == want:
+            found.append((i, words))
+    return found
+
+
+def mos_instances(netlist, subckt, gate, ends):
+    """[(instance, model)] of the MOS instances in `subckt` with gate `gate` and channel between the nets `ends`.
+
+    A schematic device and its extracted fingers are found alike, whichever
+    way the extractor lists drain and source. None found raises.
+    """
+    _, lines = _body(netlist, subckt)
+    found = _matches(lines, gate, ends)
+    if not found:
+        raise MeasurementError(f"{subckt} holds no MOS with gate {gate} between {ends[0]} and {ends[1]}")
+    return [(words[0], words[5]) for _, words in found]
+
+
+def break_gate(netlist, subckt, gate, ends, node, source):
+    """The netlist with the gate of every MOS in `subckt` on net `gate` between `ends` moved onto `node`.
+
+    The injection source `source` (AC 1, DC 0) is placed inside the
+    subcircuit from `node` to the gate net, so the loop stays closed at DC and
+    opens for AC. Other devices on the gate net keep it. The netlist given is
+    a copy that a bench simulates.
+    """
+    body, lines = _body(netlist, subckt)
+    found = _matches(lines, gate, ends)
+    if not found:
+        raise MeasurementError(f"{subckt} holds no MOS with gate {gate} between {ends[0]} and {ends[1]}")
+    for i, words in found:
+        words[2] = node
+        lines[i] = " ".join(words)
+    lines.insert(found[-1][0] + 1, f"{source} {node} {gate} dc 0 ac 1")
+    return netlist[:body.start()] + "\n".join(lines) + netlist[body.end():]
 
 
 def phase_margin(freq, gain):

@@ -175,14 +175,21 @@ def band_figures(network, f_lo=2e9, f_hi=4e9, f0=3e9):
     s21_min_db = min over f_lo..f_hi of 20 log10 |S21|
     s11_max_db = max over f_lo..f_hi of 20 log10 |S11|
     s21_3g_db  = 20 log10 |S21| at f0, interpolated linearly in dB
+    s21_lo_db, s21_hi_db = the same at f_lo and f_hi
+    tilt_db    = s21_lo_db - s21_hi_db, positive where the gain falls with frequency
     """
     f = network.f
     s21 = _db(network.s[:, 1, 0])
     s11 = _db(network.s[:, 0, 0])
+    in_band = _in_band(f, s21, f_lo, f_hi, "S21")
+    low, high = in_band[-2], in_band[-1]
     return {
-        "s21_min_db": float(np.min(_in_band(f, s21, f_lo, f_hi, "S21"))),
+        "s21_min_db": float(np.min(in_band)),
         "s11_max_db": float(np.max(_in_band(f, s11, f_lo, f_hi, "S11"))),
         "s21_3g_db": float(_in_band(f, s21, f0, f0, "S21 at f0")[-1]),
+        "s21_lo_db": float(low),
+        "s21_hi_db": float(high),
+        "tilt_db": float(low - high),
     }
 
 

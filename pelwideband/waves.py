@@ -121,17 +121,19 @@ def words(record, vdd):
     return np.where(known, word, -1)
 
 
-def sweep(record, vdd, start, margin=5e-9):
+def sweep(record, vdd, start, margin=5e-9, stop=None):
     """Residual (mV) and CMP of the 64 override words, each read at the end of its own stretch.
 
     Word n = {swap, code} is applied some clock edges after start + n STEP;
     each is sampled `margin` before the end of the longest stretch in which
     the lines carry it, so a passing glitch through that word is not read.
+    Words after `stop` (the search that follows an OVR exit) are not read.
     Returns (r0, r1, c0, c1): residual and comparator output for codes 0..31
     with swap 0, then with swap 1. A word that never shows raises.
     """
     time = record["time"]
-    carried = np.where(time >= start, words(record, vdd), -2)
+    inside = (time >= start) & (time <= (time[-1] if stop is None else stop))
+    carried = np.where(inside, words(record, vdd), -2)
     residual, cmp = [], []
     for n in range(64):
         edges = np.diff(np.concatenate([[0], (carried == n).astype(int), [0]]))

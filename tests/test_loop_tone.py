@@ -125,8 +125,7 @@ XMB1  C  G2  VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2
 
 
 def test_break_gate_moves_one_gate():
-    broken, old = loop.break_gate(NETLIST, "ref", "XMB1", "brk", "Vinj")
-    assert old == "G1"
+    broken = loop.break_gate(NETLIST, "ref", "G1", ("A", "VSS"), "brk", "Vinj")
     expected = NETLIST.replace(
         "XMB1  A  G1  VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ; mirror\n",
         "XMB1 A brk VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ; mirror\nVinj brk G1 dc 0 ac 1\n")
@@ -134,21 +133,52 @@ def test_break_gate_moves_one_gate():
 
 
 def test_break_gate_in_another_subcircuit():
-    broken, old = loop.break_gate(NETLIST, "other", "XMB1", "brk2", "Vinj2")
-    assert old == "G2"
+    broken = loop.break_gate(NETLIST, "other", "G2", ("C", "VSS"), "brk2", "Vinj2")
     assert broken == NETLIST.replace(
         "XMB1  C  G2  VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2\n",
         "XMB1 C brk2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2\nVinj2 brk2 G2 dc 0 ac 1\n")
 
 
-@pytest.mark.parametrize("subckt, device, text", [
-    ("nowhere", "XMB1", NETLIST),
-    ("ref", "XMB2", NETLIST),
-    ("ref", "XMB1", NETLIST.replace("XMF   VDD A  G1", "XMB1  VDD A  G1")),
+EXTRACTED = """* ref, extracted
+.subckt ref A B VDD VSS
+X0 b G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=0.15
+X1 a G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=0.15
+X2 VDD a G1 VSS sky130_fd_pr__nfet_01v8_lvt ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=0.5
+X3 VSS G1 a VSS sky130_fd_pr__nfet_01v8_lvt ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=0.15
+C0 a G1 1.2e-15
+.ends ref
+"""
+
+
+def test_break_gate_moves_every_finger():
+    # both fingers of the mirror move, whichever way the extractor lists them; B's device and the follower keep G1
+    broken = loop.break_gate(EXTRACTED, "ref", "G1", ("A", "VSS"), "brk", "Vinj")
+    lines = broken.splitlines()
+    assert lines[3].split()[:4] == ["X1", "a", "brk", "VSS"]
+    assert lines[5].split()[:4] == ["X3", "VSS", "brk", "a"]
+    assert lines[6] == "Vinj brk G1 dc 0 ac 1"
+    assert lines[2].split()[2] == "G1" and lines[4].split()[3] == "G1"
+    assert "C0 a G1 1.2e-15" in lines
+
+
+def test_mos_instances_both_listings():
+    fingers = [("X1", "sky130_fd_pr__nfet_01v8_lvt"), ("X3", "sky130_fd_pr__nfet_01v8_lvt")]
+    assert loop.mos_instances(EXTRACTED, "ref", "G1", ("A", "VSS")) == fingers
+    assert loop.mos_instances(EXTRACTED, "ref", "G1", ("VSS", "A")) == fingers
+    assert loop.mos_instances(NETLIST, "ref", "G1", ("A", "VSS")) == [("XMB1", "sky130_fd_pr__nfet_01v8_lvt")]
+
+
+@pytest.mark.parametrize("subckt, gate, ends", [
+    ("nowhere", "G1", ("A", "VSS")),
+    ("ref", "G9", ("A", "VSS")),
+    ("ref", "G1", ("A", "VDD")),
+    ("ref_top", "G1", ("A", "VSS")),
 ])
-def test_break_gate_bad_target_fails(subckt, device, text):
+def test_break_gate_bad_target_fails(subckt, gate, ends):
     with pytest.raises(MeasurementError):
-        loop.break_gate(text, subckt, device, "brk", "Vinj")
+        loop.break_gate(NETLIST, subckt, gate, ends, "brk", "Vinj")
+    with pytest.raises(MeasurementError):
+        loop.mos_instances(NETLIST, subckt, gate, ends)
 
 
 # ---- tone amplitude ----------------------------------------------------------

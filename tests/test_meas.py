@@ -171,6 +171,18 @@ def test_band_figures_interpolate_and_cover():
         meas.band_figures(network(f[f < 3.9e9], np.zeros(np.sum(f < 3.9e9))))
 
 
+def test_band_edges_and_tilt():
+    # S21 rising 1 dB/GHz: -7 dB at 2 GHz, -5 dB at 4 GHz, tilt -2 dB; falling gives +2 dB
+    f = np.arange(0.1e9, 20e9, 0.33e9)
+    rising = meas.band_figures(network(f, -6.0 + (f - 3e9) / 1e9))
+    assert rising["s21_lo_db"] == pytest.approx(-7.0, abs=1e-9)
+    assert rising["s21_hi_db"] == pytest.approx(-5.0, abs=1e-9)
+    assert rising["tilt_db"] == pytest.approx(-2.0, abs=1e-9)
+    falling = meas.band_figures(network(f, -6.0 - 3 * (f - 3e9) / 1e9))
+    assert falling["tilt_db"] == pytest.approx(6.0, abs=1e-9)
+    assert falling["s21_lo_db"] == pytest.approx(-3.0, abs=1e-9)
+
+
 def test_stability_picks_worst():
     # S11 = S22 = 0, S12 = 0.1: K = (1 + |S12 S21|^2) / (2 |S12 S21|), |Delta| = |S12 S21|
     f = np.linspace(0.01e9, 30e9, 3000)

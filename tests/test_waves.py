@@ -63,6 +63,11 @@ DONE_RISE = 4.5505 * US     # 0.5 ns after the 26th clock edge
 # search steps (us, code)
 SEARCH = [(2.2505, 16), (2.4505, 8), (2.6505, 12), (2.8505, 10), (3.0505, 11),
           (3.4505, 16), (3.6505, 8), (3.8505, 12), (4.0505, 14), (4.2505, 13), (4.4505, FINAL)]
+# OVR falls at 18.9 us; the search that follows ends on code 12, DONE 29 cycles later
+LEAVE = 18.9 * US
+EXIT_FINAL = 12
+EXIT_RISE = 21.7505 * US
+EXIT_SEARCH = [(19.1505, 16), (19.3505, 8), (19.5505, 12), (21.6505, EXIT_FINAL)]
 
 
 def mean_mv(code):
@@ -77,18 +82,18 @@ def word_level(n):
 
 def cal_record(park=None):
     """Complete cal record on a 1 ns grid; park = (line, t) holds a line at vdd/2 for 20 ns."""
-    time = np.linspace(0, 19 * US, 19001)
+    time = np.linspace(0, 23 * US, 23001)
     # codes after release, then override words from 5.95 us
     codes = [(t * US, c) for t, c in SEARCH] + [(5.9505 * US, 0)]
     words = [(calib.OVERRIDE + n * 200 * NS + 150.5 * NS, n) for n in range(1, 64)]
-    codes += [(t, n % 32) for t, n in words]
+    codes += [(t, n % 32) for t, n in words] + [(t * US, c) for t, c in EXIT_SEARCH]
     record = {"time": time}
     for i, name in enumerate(LINES):
         record[name] = line(time, (12 >> (4 - i)) & 1, [(t, (c >> (4 - i)) & 1) for t, c in codes])
-    record["done"] = line(time, 0, [(DONE_RISE - EDGE / 2, 1), (5.9505 * US, 0)])
+    record["done"] = line(time, 0, [(DONE_RISE - EDGE / 2, 1), (5.9505 * US, 0), (EXIT_RISE - EDGE / 2, 1)])
     record["swap"] = line(time, 0, [(3.3505 * US, 1), (4.4505 * US, 0), (words[31][0], 1)])
     record["rstn"] = line(time, 0, [(2 * US, 1)])
-    record["ovr"] = line(time, 0, [(5.7 * US, 1)])
+    record["ovr"] = line(time, 0, [(5.7 * US, 1), (LEAVE, 0)])
     # comparator: high from code 13 with swap 0, inverted with swap 1
     cmp = [(2.3 * US, 1), (2.5 * US, 0), (3.5 * US, 1), (3.7 * US, 0)]
     cmp += [(calib.OVERRIDE + n * 200 * NS + 160 * NS, int((n % 32 >= 13) != (n >= 32))) for n in range(64)]
@@ -114,6 +119,10 @@ EXPECTED = {
     "code": FINAL,
     "best_code": 13,
     "code_error_lsb": 2,
+    "code_error_signed": -2,
+    "exit_cycles": 29,
+    "exit_code": EXIT_FINAL,
+    "exit_error_lsb": 1,
     "residual_mv": pytest.approx(mean_mv(FINAL), abs=1e-9),
     "power_mw": pytest.approx(21.6, rel=1e-9),
     "cmp_code0": 0,
@@ -471,6 +480,37 @@ def test_figures_late_done_raises():
         calib.figures(record, VDD)
 
 
+def test_figures_exit_error_both_sides():
+    record = cal_record()
+    time = record["time"]
+    for final, error in ((15, 2), (9, 4)):
+        for i, name in enumerate(LINES):
+            record[name] = np.where(time > 21.7 * US, VDD * ((final >> (4 - i)) & 1), record[name])
+        figures = calib.figures(record, VDD)
+        assert (figures["exit_code"], figures["exit_error_lsb"]) == (final, error)
+
+
+def test_figures_exit_without_done_raises():
+    record = cal_record()
+    record["done"] = line(record["time"], 0, [(DONE_RISE - EDGE / 2, 1), (5.9505 * US, 0)])
+    with pytest.raises(MeasurementError, match="DONE never rises"):
+        calib.figures(record, VDD)
+
+
+def test_figures_ovr_held_raises():
+    record = cal_record()
+    record["ovr"] = line(record["time"], 0, [(5.7 * US, 1)])
+    with pytest.raises(MeasurementError, match="OVR never falls"):
+        calib.figures(record, VDD)
+
+
+def test_sweep_stops_at_exit():
+    # after the exit the search parks on word 12 for 2 us: read before stop, the sweep keeps word 12's own level
+    record = cal_record()
+    inside = waves.sweep(record, VDD, calib.OVERRIDE, stop=LEAVE)
+    assert inside[0][12] == pytest.approx(1e3 * word_level(12), abs=1e-6)
+
+
 def bench_vectors():
     """Vectors of the wrdata line of the cal bench, in its order."""
     rows = [row for row in (ROOT / "benches" / "cal.sp").read_text().splitlines() if row.startswith("wrdata ")]
@@ -487,6 +527,7 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     calib.main(tmp_path)
     printed = dict(row.split(" = ") for row in capsys.readouterr().out.splitlines())
     assert printed == {"settle_cycles": "26", "code": "11", "best_code": "13", "code_error_lsb": "2",
+                       "code_error_signed": "-2", "exit_cycles": "29", "exit_code": "12", "exit_error_lsb": "1",
                        "residual_mv": "-5.4", "power_mw": "21.6", "cmp_code0": "0", "cmp_code31": "1",
                        "unknown_outputs": "0"}
 
