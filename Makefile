@@ -7,7 +7,10 @@ BUILD    := build
 RTL      := rtl/sar_fsm.sv rtl/sar_fsm_cosim.sv
 CONFIG   := signoff/pelwideband.toml
 
-.PHONY: setup rtl test sim signoff clean
+LAYOUTS  := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: setup rtl layout extracted test sim signoff crossings mismatch clean
 
 # setup: the Python packages of requirements.txt (about 1 min on a fresh machine)
 setup:
@@ -19,20 +22,50 @@ rtl: $(BUILD)/sar_fsm.vvp
 $(BUILD)/sar_fsm.vvp: $(RTL) | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s sar_fsm_cosim -o $@ $(RTL)
 
-$(BUILD):
+$(BUILD) $(BUILD)/layout:
 	mkdir -p $@
+
+# layout: the drawn leaves from their Magic scripts, build/layout/LEAF.mag and .gds (about 1 min)
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
+		|| { tail -20 $*.log; exit 1; }
+	test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "$< wrote no $@"; exit 1; }
+
+# extracted: each drawn leaf extracted by signoff (capacitance only), its parallel
+# fingers merged into one device, build/merged/LEAF.spice (about 1 min)
+extracted: $(LAYOUTS:%=$(BUILD)/merged/%.spice)
+
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds pelwideband/merge.py
+	signoff extract signoff/$*.toml $* >$(BUILD)/layout/$*.extract.log 2>&1 || { tail -20 $(BUILD)/layout/$*.extract.log; exit 1; }
+	$(PYTHON) -m pelwideband.merge $(BUILD)/extracted/$*.spice $@
 
 # test: measurement and logic tests with pytest (about 2 min)
 test: setup rtl
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
 # sim: the whole-IP transient at tt, printing code and gain (about 2 min)
-sim: setup rtl
+sim: setup rtl extracted
 	signoff sim $(CONFIG) whole --corner tt
 
 # signoff: every check at every corner (about 30 min on 8 cores)
-signoff: rtl
+signoff: rtl extracted
 	signoff run $(CONFIG)
+
+# crossings: each block's shortest bench at the crossings of the corners, outside
+# CI, reports in build/crossings (about 15 min on 8 cores)
+CROSSINGS := ss_hot_rlow,ff_cold_rhigh,ff_hot_lowv,sf,fs
+crossings: rtl extracted
+	signoff sim studies/crossings_pelwideband.toml startup cmpoff cal amp --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings/pelwideband
+	signoff sim studies/crossings_stage1.toml dc --corner $(CROSSINGS) --out $(BUILD)/crossings/stage1
+	signoff sim studies/crossings_stage2.toml stage2_rf --corner $(CROSSINGS) --out $(BUILD)/crossings/stage2
+	signoff sim studies/crossings_trim_dac.toml dac_inl --corner $(CROSSINGS) --out $(BUILD)/crossings/trim_dac
+
+# mismatch: the trimmed S21 at 3 GHz over 10 mismatch samples at tt, outside CI,
+# report in build/mismatch (about 10 min on 8 cores)
+mismatch: rtl extracted
+	signoff sim studies/mismatch_amp.toml amp --corner tt --samples 10 --out $(BUILD)/mismatch
 
 # clean: everything that the targets build
 clean:
