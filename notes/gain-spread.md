@@ -1,6 +1,6 @@
-# Trimmed S21 at 3 GHz spreads 1.75 dB from typical
+# Trimmed S21 at 3 GHz spreads 1.78 dB from typical
 
-- Seen: in the sign-off run of the schematic, S21 at 3 GHz after calibration is 15.24 dB at tt (code 12), 13.49 dB at ss_hot (code 12), 14.33 dB at ss_cold (code 6) and 16.54 dB at ff_cold (code 13): 1.75 dB from typical at ss_hot against the goal's 1.5 dB. Before trim (code 12 everywhere) the spread is the same 1.75 dB.
-- Cause: the loop holds gm RS of the replica at DC, but the matched input stage's transconductance goes as wT / (2 w Rs), and D1's capacitance shunts RL at 3 GHz; at ss_hot the slow, hot devices lose fT while the high res corner makes the loop lower gm further (second review, case S1). The code does not move at ss_hot, so the trim cannot help there.
-- Attempt 1 (this design): RL = 3 units, M2 = 320 um at M1's density, LPK = 6 nH; spread 1.75 dB. Attempts still to make: a narrower M2 at a higher density to cut D1's capacitance, and a replica load that carries part of the RF roll-off.
-- Shown by: goal s21_3g_trim_spread_db, which stays in signoff/pending until it is met or three attempts are recorded.
+- Seen: in the sign-off run on the extracted leaves, S21 at 3 GHz after calibration is 14.60 dB at tt (code 11), 12.84 dB at ss_hot (code 11), 13.94 dB at ss_cold (code 12) and 16.39 dB at ff_cold (code 12): 1.78 dB from typical at ss_hot against the goal's 1.5 dB; before trim (code 12) the spread is 1.75 dB.
+- Cause: the loop holds gm RS of the replica at DC, so gain follows only where the loads follow R. Decomposed on the extracted leaves at fixed conditions one factor at a time (trim emulated by the best code of an operating-point sweep of the replica residual, then .sp): resistor and capacitor corner high -0.90 dB, 105 C -0.73 dB, ss devices -0.33 dB, 1.62 V -0.31 dB, -40 C +0.32 dB. The resistor term comes from D1's capacitance and the 50-ohm port beside RD.
+- Attempt 1 (revision 1): RL = 3 units, LPK = 6 nH, RD = 8 units; 1.75 dB on schematics. Attempt 2: D1 nearer RL (RL = 4 units, LPK = 3 nH) with LG = 2.5 nH, LD = 1 nH, CD = 1.2 pF; 1.39 dB on schematics in the emulated trim, but 1.68 dB with 9.11 dB of S21 at ss_hot once stage1 and stage2 were extracted (note extraction-d1-coupling), so no margin for the binding row. Attempt 3: a smaller port term (RD = 12 units) gave 1.54 dB with S21 down to 9.04 dB on schematics; a target that rises with the resistor corner needs a divider leg whose resistor moves about twice as far as res_high_po, and the only kit type that does, res_iso_pw (+27 % at res high, 3.5e-3/K), has a voltage-dependent behavioural model on which the IP's operating point does not converge in ngspice 45 (gmin and source stepping fail).
+- Shown by: goal s21_3g_trim_spread_db, listed in signoff/pending as unmet after three attempts; this revision keeps RD = 5 units and CC = 6 pF, which give the binding S21 row 2.1 dB of margin at the cost of about 0.4 dB of spread in the emulated trim (2.07 dB against 1.68 dB for attempt 2, both extracted).
