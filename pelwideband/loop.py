@@ -8,16 +8,13 @@ import numpy as np
 from .meas import MeasurementError
 
 
-def _body(netlist, subckt):
-    """(match, lines) of one subcircuit's text, or raise."""
+def _devices(netlist, subckt, gate, ends):
+    """(subcircuit match, its lines, [(index, words)]) of the kit MOS instances in `subckt` with
+    gate `gate` and channel between the nets `ends`, in either order; none found raises."""
     body = re.search(rf"(?ims)^\.subckt\s+{re.escape(subckt)}\b.*?^\.ends\b", netlist)
     if not body:
         raise MeasurementError(f"no subcircuit {subckt} in the netlist")
-    return body, body[0].split("\n")
-
-
-def _matches(lines, gate, ends):
-    """Indices and words of the kit MOS instances with gate `gate` and channel between the nets `ends`."""
+    lines = body[0].split("\n")
     want = {end.lower() for end in ends}
     found = []
     for i, line in enumerate(lines):
@@ -26,7 +23,9 @@ def _matches(lines, gate, ends):
             continue
         if words[2].lower() == gate.lower() and {words[1].lower(), words[3].lower()} == want:
             found.append((i, words))
-    return found
+    if not found:
+        raise MeasurementError(f"{subckt} holds no MOS with gate {gate} between {ends[0]} and {ends[1]}")
+    return body, lines, found
 
 
 def mos_instances(netlist, subckt, gate, ends):
@@ -35,11 +34,7 @@ def mos_instances(netlist, subckt, gate, ends):
     A schematic device and its extracted fingers are found alike, whichever
     way the extractor lists drain and source. None found raises.
     """
-    _, lines = _body(netlist, subckt)
-    found = _matches(lines, gate, ends)
-    if not found:
-        raise MeasurementError(f"{subckt} holds no MOS with gate {gate} between {ends[0]} and {ends[1]}")
-    return [(words[0], words[5]) for _, words in found]
+    return [(words[0], words[5]) for _, words in _devices(netlist, subckt, gate, ends)[2]]
 
 
 def break_gate(netlist, subckt, gate, ends, node, source):
@@ -50,10 +45,7 @@ def break_gate(netlist, subckt, gate, ends, node, source):
     opens for AC. Other devices on the gate net keep it. The netlist given is
     a copy that a bench simulates.
     """
-    body, lines = _body(netlist, subckt)
-    found = _matches(lines, gate, ends)
-    if not found:
-        raise MeasurementError(f"{subckt} holds no MOS with gate {gate} between {ends[0]} and {ends[1]}")
+    body, lines, found = _devices(netlist, subckt, gate, ends)
     for i, words in found:
         words[2] = node
         lines[i] = " ".join(words)
