@@ -26,7 +26,9 @@ def figures(record, vdd, override=OVERRIDE):
         raise MeasurementError("OVR never falls after the override sweep")
     r0, r1, c0, c1 = waves.sweep(record, vdd, override, stop=leave)
     best, mean = waves.best_code(r0, r1)
-    exit_cycles, _ = waves.settle(record, vdd, release=leave)
+    exit_cycles, exit_rise = waves.settle(record, vdd, release=leave)
+    if exit_rise > record["time"][-1] - EXIT_READ:
+        raise MeasurementError(f"DONE rose at {exit_rise * 1e6:.3f} us after the OVR exit, too late to read the code")
     exit_code = waves.code_at(record, record["time"][-1] - EXIT_READ, vdd)
     return {
         "settle_cycles": cycles,

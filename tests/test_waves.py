@@ -497,6 +497,13 @@ def test_figures_exit_without_done_raises():
         calib.figures(record, VDD)
 
 
+def test_figures_exit_done_at_record_end_raises():
+    record = cal_record()
+    record["done"] = line(record["time"], 0, [(DONE_RISE - EDGE / 2, 1), (5.9505 * US, 0), (22.98 * US, 1)])
+    with pytest.raises(MeasurementError, match="too late"):
+        calib.figures(record, VDD)
+
+
 def test_figures_ovr_held_raises():
     record = cal_record()
     record["ovr"] = line(record["time"], 0, [(5.7 * US, 1)])
