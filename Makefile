@@ -10,7 +10,7 @@ CONFIG   := signoff/pelwideband.toml
 LAYOUTS  := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup rtl layout extracted test sim signoff crossings mismatch clean
+.PHONY: setup rtl layout extracted test sim signoff crossings mismatch sweeps plots clean
 
 # setup: the Python packages of requirements.txt (about 1 min on a fresh machine)
 setup:
@@ -66,6 +66,22 @@ crossings: rtl extracted
 # report in build/mismatch (about 10 min on 8 cores)
 mismatch: rtl extracted
 	signoff sim studies/mismatch_amp.toml amp --corner tt --samples 10 --out $(BUILD)/mismatch
+
+# sweeps: the model's block runs at each process (tt, ss, ff, sf, fs), then
+# calibration against supply and temperature on the model, outside CI:
+# doc/sweeps.csv and doc/sweeps.rst, generated (about 5 min on 8 cores)
+SWEEP_CORNERS := sweep_tt,sweep_ss,sweep_ff,sweep_sf,sweep_fs
+sweeps: rtl extracted
+	signoff sim studies/sweeps.toml model_fit --corner $(SWEEP_CORNERS) --samples 0 --out $(BUILD)/sweeps
+	$(PYTHON) -m pelwideband.sweeps $(BUILD)/sweeps doc/sweeps.csv doc/sweeps.rst
+
+# plots: the datasheet's plots, doc/plot_*.png and doc/layout_core.png, from
+# the sign-off run in build/signoff/pelwideband (make signoff), the model
+# sweeps (make sweeps) and the drawn leaves (about 10 s); RUN names the run
+RUN ?= signoff run of revision $(shell git rev-parse --short HEAD 2>/dev/null), extracted leaves
+plots: layout
+	$(PYTHON) doc/plots.py --only sparams,nf,p1db,layout --run "$(RUN)"
+	$(PYTHON) doc/plots.py --only sweeps --sweeps doc/sweeps.csv --run "model sweeps (make sweeps), fitted on the extracted leaves"
 
 # clean: everything that the targets build
 clean:

@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# bench.py  command benches that need the calibrated code
+# bench.py  command benches that need the calibrated code: decks of benches/
 # ----------------------------------------------------------------------------
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,10 +12,11 @@ from . import loop, meas, spice, tone, waves
 from .meas import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-SWEEP_POINTS = 400                      # 0.1-20 GHz, 50 MHz apart
+SWEEP_POINTS = 400                      # 0.1-20 GHz, 50 MHz apart, as benches/sparams.sp sweeps
 RESET_CODE = 12
-DONE_BY = 5.1e-6                        # code read-back time of the calibration run
+DONE_BY = 5.1e-6                        # code read-back time of benches/powerup.sp
 
 
 # ---- run context -----------------------------------------------------------
@@ -23,18 +25,57 @@ class Context:
     """Paths and conditions that signoff gives a command bench."""
 
     def __init__(self):
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if name not in os.environ]
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if name not in os.environ]
         if missing:
             raise MeasurementError(f"not run by signoff: {', '.join(missing)} unset")
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+
+    def includes(self, netlist=None):
+        """The four .include lines of a deck: the corner's models, the cells, the kit's standard cells, the top."""
+        cells = netlist or self.netlist
+        return f".include {self.header}\n.include {cells}\n.include {KIT_CELLS}\n.include {ROOT}/blocks/pelwideband.spice\n"
 
     def preamble(self, title, netlist=None):
-        cells = netlist or self.netlist
-        return (f"{title}\n.include {self.header}\n.include {cells}\n.include {KIT_CELLS}\n"
-                f".include {ROOT}/blocks/pelwideband.spice\n")
+        """A deck's title line and its includes, for a deck that a module builds itself."""
+        return f"{title}\n" + self.includes(netlist)
+
+    def write_preamble(self, name="preamble.inc", netlist=None):
+        """Write the includes into the run folder as `name`, which the decks of benches/ include."""
+        (self.folder / name).write_text(f"* {name}  models and cells of this run, written by pelwideband.bench\n" + self.includes(netlist))
+
+
+def run_deck(context, deck, name, lines=None, outputs=()):
+    """Run benches/DECK.sp in the run folder as NAME.sp and return its log.
+
+    `lines`, the run's numbers, are written first as DECK.inc, which the deck
+    includes. The files `outputs` that the run writes are removed before it,
+    so that a run that does not write one leaves none to be read.
+    """
+    context.folder.mkdir(parents=True, exist_ok=True)
+    context.write_preamble()
+    if lines is not None:
+        (context.folder / f"{deck}.inc").write_text(
+            f"* {deck}.inc  numbers of run {name} of benches/{deck}.sp, written by pelwideband.bench\n" + "".join(line + "\n" for line in lines))
+    for output in outputs:
+        (context.folder / output).unlink(missing_ok=True)
+    return spice.run((DECKS / f"{deck}.sp").read_text(), context.folder, name, minutes=20)
+
+
+def run_temp(context, temp):
+    """The temperature a deck runs at: `temp`, or else the corner's."""
+    return f"{context.temp if temp is None else temp:g}"
+
+
+def check_code(code):
+    """`code` as an integer of the DAC's range; another value raises."""
+    if not (float(code).is_integer() and 0 <= code <= 31):
+        raise MeasurementError(f"code {code} is not one of 0 to 31")
+    return int(code)
 
 
 def rig(folder):
@@ -53,55 +94,40 @@ def rig(folder):
 
 def calibrate(context, temp=None):
     """The code that the FSM finds after power-up at this corner and sample, or at another temperature."""
-    deck = context.preamble("* power-up calibration") + (f".temp {temp:g}\n" if temp is not None else "")
-    deck += ".param tovr=1 tone=0 ftone=3e9 tdelay=0\n" + rig(context.folder)
-    deck += f""".tran 1n {DONE_BY + 0.1e-6:.3g}
-.options method=gear
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata powerup.dat v(done) {' '.join(f'v({bit})' for bit in waves.BITS)}
-.endc
-.end
-"""
-    name = "powerup" if temp is None else f"powerup_{temp:g}"
-    deck = deck.replace("powerup.dat", f"{name}.dat")
-    spice.run(deck, context.folder, name, minutes=20)
-    record = waves.read_wrdata(context.folder / f"{name}.dat", ["done", *waves.BITS])
+    celsius = run_temp(context, temp)
+    context.folder.mkdir(parents=True, exist_ok=True)
+    (context.folder / "fixture.inc").write_text(rig(context.folder))
+    run_deck(context, "powerup", f"powerup_{celsius}", [f".param temp_run={celsius}"], outputs=[f"powerup_{celsius}.dat"])
+    record = waves.read_wrdata(context.folder / f"powerup_{celsius}.dat", ["done", *waves.BITS])
     cycles, _ = waves.settle(record, context.vdd)
     return waves.code_at(record, DONE_BY, context.vdd), cycles
 
 
 def fixed_code(code):
-    """Sources of a fixed-code deck: supply, references and code pins driven by kit buffers."""
-    bits = "\n".join(f".param b{4 - i}={(code >> (4 - i)) & 1}" for i in range(5))
-    pins = "\n".join(f"Vt{n} t{n} 0 {{b{n}*vdd}}\nXt{n} t{n} 0 0 vdd vdd code{n} sky130_fd_sc_hd__buf_2" for n in range(4, -1, -1))
-    return f"""{bits}
-Vsup  vsup 0  {{vdd}}
-Rsup  vsup vdd 0.05
-Vref  vrefs 0 1.2
-Rref  vrefs vref 100
-{pins}
-Xts   0 0 0 vdd vdd swap sky130_fd_sc_hd__buf_2
-Xip   rfin rfout vref code4 code3 code2 code1 code0 swap cmp vdd 0 pelwideband
-.nodeset v(xip.xbg.vn)=0.65
-"""
+    """Lines that put benches/fixed_code.inc in a deck at `code`: supply, references and code pins driven by kit buffers."""
+    return f".param code={check_code(code)}\n.include {DECKS}/fixed_code.inc\n"
 
 
 def alter(code):
-    return "\n".join(f"alterparam b{n}={(code >> n) & 1}" for n in range(4, -1, -1)) + "\nreset\n"
+    """Control lines that move a deck with benches/fixed_code.inc to `code`."""
+    return f"alterparam code={check_code(code)}\nreset\n"
 
 
 # ---- amp -------------------------------------------------------------------
 
 def sparams(context, base, codes, temp=None, name="amp"):
-    """{label: Network} of .sp runs at the fixed codes {label: code}, at the header's or another temperature."""
-    control = "".join(f"{alter(value)}sp lin {SWEEP_POINTS} 0.1e9 20e9\nlet Rbase = 50\nwrs2p {name}_{label}.s2p\n" for label, value in codes.items())
-    deck = context.preamble("* S-parameters at fixed codes") + fixed_code(base) + (f".temp {temp:g}\n" if temp is not None else "")
-    deck += "V1    rfin  0 dc 0 ac 1 portnum 1 z0 50\nV2    rfout 0 dc 0 ac 0 portnum 2 z0 50\n.control\n" + control + ".endc\n.end\n"
-    spice.run(deck, context.folder, name, minutes=20)
-    return {label: meas.load_touchstone(context.folder / f"{name}_{label}.s2p", points=SWEEP_POINTS, f_stop=20e9) for label in codes}
+    """{label: Network} of .sp runs at the fixed codes {label: code}, at the header's or another temperature.
+
+    One run of benches/sparams.sp, which starts at code `base` and sweeps
+    each code in turn into NAME_LABEL.s2p.
+    """
+    if not codes or not all(re.fullmatch(r"\w+", str(label)) for label in codes):
+        raise MeasurementError(f"S-parameter labels must be words, at least one: {list(codes)}")
+    files = [f"{name}_{label}" for label in codes]
+    lines = [f".param code={check_code(base)} temp_run={run_temp(context, temp)}", ".control",
+             f"set files = ( {' '.join(files)} )", f"set codes = ( {' '.join(str(check_code(value)) for value in codes.values())} )", ".endc"]
+    run_deck(context, "sparams", name, lines, outputs=[f"{file}.s2p" for file in files])
+    return {label: meas.load_touchstone(context.folder / f"{file}.s2p", points=SWEEP_POINTS, f_stop=20e9) for label, file in zip(codes, files)}
 
 
 def amp(context):
@@ -136,11 +162,11 @@ def dac_share(code):
 
 
 def reference_currents(context, code):
-    """{temperature: I0} at both ends of the range, from operating points at a fixed code."""
-    probe = "@m.xip.xbg.xmno.msky130_fd_pr__nfet_01v8[id]"
-    control = "".join(f"option temp={t:g}\nop\nlet i0 = {probe}\necho i0_{n} = $&i0\n" for n, t in enumerate(TEMPERATURES))
-    deck = context.preamble("* I0 at both temperature ends") + fixed_code(code) + "Rin rfin 0 50\nRout rfout 0 50\n.control\n" + control + ".endc\n.end\n"
-    values = spice.values(spice.run(deck, context.folder, "reference", minutes=20))
+    """{temperature: I0} at both ends of the range, from operating points of benches/reference.sp at a fixed code."""
+    values = spice.values(run_deck(context, "reference", "reference", [f".param code={check_code(code)}"]))
+    temps = [values.get(f"temp_{n}") for n in range(len(TEMPERATURES) + 1)]
+    if temps != [*TEMPERATURES, None]:
+        raise MeasurementError(f"reference.sp ran at {temps[:-1]} C, not at {list(TEMPERATURES)} C")
     currents = {t: values.get(f"i0_{n}") for n, t in enumerate(TEMPERATURES)}
     if any(value is None or value <= 0 for value in currents.values()):
         raise MeasurementError(f"I0 not printed, or not a sink, at both temperatures: {currents}")
@@ -155,8 +181,7 @@ def drift(context):
     second search at the other end, beside I0(hot)/I0(cold) alone.
     """
     code, _ = calibrate(context)
-    here = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    other = TEMPERATURES[1] if here < sum(TEMPERATURES) / 2 else TEMPERATURES[0]
+    other = TEMPERATURES[1] if context.temp < sum(TEMPERATURES) / 2 else TEMPERATURES[0]
     network = sparams(context, code, {"held": code}, temp=other, name="drift")["held"]
     figures = meas.band_figures(meas.forward(network, 2e9, 4e9))
     code_other, _ = calibrate(context, temp=other)
@@ -171,34 +196,32 @@ def drift(context):
 
 # ---- noise -----------------------------------------------------------------
 
+def noise_run(context, code, points=21, f_lo=2e9, f_hi=4e9, name="noise", temp=None):
+    """(frequency, input-referred noise density) at a fixed code, port resistor at 290 K: benches/noise.sp.
+
+    The deck writes noise.dat, which a run of another name renames to its own.
+    """
+    line = (f".param code={check_code(code)} temp_run={run_temp(context, temp)} points={int(points)} "
+            f"f_lo={f_lo:g} f_hi={f_hi:g}")
+    run_deck(context, "noise", name, [line], outputs=["noise.dat", f"{name}.dat"])
+    record = context.folder / f"{name}.dat"
+    if name != "noise" and (context.folder / "noise.dat").is_file():
+        os.replace(context.folder / "noise.dat", record)
+    return meas.read_noise(record, points=points, f_stop=f_hi)
+
+
 def noise(context):
     """Noise figure over 2-4 GHz at the calibrated code, port resistor at 290 K."""
     code, _ = calibrate(context)
-    points = 21
-    # ngspice takes a resistor's noise temperature as its instance temp in
-    # kelvin plus its model's tnom in Celsius, so the port model has tnom = 0
-    deck = context.preamble("* noise figure at the calibrated code") + fixed_code(code) + f"""Vs    src   0 dc 0 ac 1
-Rs    src   rfin rport r=50 temp=16.85
-.model rport r tnom=0
-Rl    rfout 0 50 noisy=0
-.control
-noise v(rfout) Vs lin {points} 2e9 4e9
-setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata noise.dat inoise_spectrum
-.endc
-.end
-"""
-    spice.run(deck, context.folder, "noise", minutes=20)
-    freq, density = meas.read_noise(context.folder / "noise.dat", points=points, f_stop=4e9)
+    freq, density = noise_run(context, code)
     return {"code": code, "nf_max_db": meas.nf_max_db(freq, density)}
 
 
 # ---- biasloop --------------------------------------------------------------
 
 LOOPS = {"stage1": ("VB1", ("X", "VSS")), "stage2": ("VB2", ("Z", "VSS"))}       # MB1, MB2: gate, channel
-LOOP_CODES = (0, 12, 31)
+LOOP_CODES = (0, 12, 31)                # as benches/loop_gain.sp and bias_ratio.sp step them
+RATIO = {"m1": ("G1", ("D1", "S1")), "tail": ("ITAIL", ("ST", "VSS"))}           # M1, MT in stage1: gate, channel
 
 
 def dac_net(net):
@@ -214,32 +237,39 @@ def biasloop(context):
     """Loop gain of each bias reference, broken at its mirror gate, and I(M1)/(4 I_tail) at codes 0, 12, 31 and the calibrated code."""
     calibrated, _ = calibrate(context)
     text = context.netlist.read_text()
-    margins = []
-    for stage, (old, ends) in LOOPS.items():
-        broken = loop.break_gate(text, "trim_dac", old, ends, "brk_" + stage, "Vinj_" + stage)
-        cells = context.folder / f"cells_{stage}.spice"
-        cells.write_text(broken)
-        control = "".join(f"{alter(code)}ac dec 40 1e3 1e11\nlet t = -v({dac_net(old)}) / v(xip.xdac.brk_{stage})\n"
-                          f"set wr_singlescale\nwrdata loop_{stage}_{code}.dat real(t) imag(t)\n" for code in LOOP_CODES)
-        deck = context.preamble(f"* loop gain of the {stage} reference", cells) + fixed_code(RESET_CODE) + \
-            "Rin rfin 0 50\nRout rfout 0 50\n.control\n" + control + ".endc\n.end\n"
-        spice.run(deck, context.folder, f"loop_{stage}", minutes=20)
-        for code in LOOP_CODES:
-            table = np.loadtxt(context.folder / f"loop_{stage}_{code}.dat")
-            if table.ndim != 2 or table.shape[1] != 3:
-                raise MeasurementError(f"loop_{stage}_{code}.dat: garbled loop-gain record")
-            margins.append(loop.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]))
 
-    # the kit's model reports [id] in the direction a finger conducts, however it is listed
-    sums = {"m1": ("G1", ("D1", "S1")), "tail": ("ITAIL", ("ST", "VSS"))}
+    # benches/loop_gain.sp: both gates broken in one copy of the cells, one injection at a time
+    broken = text
+    for gate, ends in LOOPS.values():
+        if dac_net(gate) != f"xip.{gate.lower()}":
+            raise MeasurementError(f"trim_dac's {gate} is not the top's net {gate}, which loop_gain.sp probes")
+        broken = loop.break_gate(broken, "trim_dac", gate, ends, f"brk_{gate.lower()}", f"Vinj_{gate.lower()}")
+    cells = context.folder / "loop_cells.spice"
+    cells.write_text(broken)
+    context.write_preamble("loop_preamble.inc", cells)
+    records = [f"loop_{stage}_{code}.dat" for stage in LOOPS for code in LOOP_CODES]
+    run_deck(context, "loop_gain", "loop_gain", outputs=records)
+    margins = []
+    for record in records:
+        path = context.folder / record
+        if not path.is_file():
+            raise MeasurementError(f"{record}: missing loop-gain record")
+        try:
+            table = np.loadtxt(path, ndmin=2)
+        except ValueError:
+            raise MeasurementError(f"{record}: garbled loop-gain record") from None
+        if table.ndim != 2 or table.shape[1] != 3:
+            raise MeasurementError(f"{record}: garbled loop-gain record")
+        margins.append(loop.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]))
+
+    # benches/bias_ratio.sp: the devices of M1 and MT as the netlist holds them
+    # (the kit's model reports [id] in the direction a finger conducts, however it is listed)
     probes = {name: [f"@m.xip.xs1.{inst.lower()}.m{model.lower()}[id]" for inst, model in loop.mos_instances(text, "stage1", gate, ends)]
-              for name, (gate, ends) in sums.items()}
+              for name, (gate, ends) in RATIO.items()}
+    lines = [f".param code_cal={check_code(calibrated)}", ".control",
+             *(f"set {name}_fingers = ( {' '.join(terms)} )" for name, terms in probes.items()), ".endc"]
+    values = spice.values(run_deck(context, "bias_ratio", "bias_ratio", lines))
     codes = sorted(set(LOOP_CODES) | {calibrated})
-    control = "".join(f"{alter(value)}op\n" + "".join(f"let {name}_{value} = 0\n" + "".join(f"let {name}_{value} = {name}_{value} + {vector}\n" for vector in terms)
-                                                      + f"echo {name}_{value} = $&{name}_{value}\n" for name, terms in probes.items())
-                      for value in codes)
-    deck = context.preamble("* bias current ratios") + fixed_code(RESET_CODE) + "Rin rfin 0 50\nRout rfout 0 50\n.control\n" + control + ".endc\n.end\n"
-    values = spice.values(spice.run(deck, context.folder, "ratio", minutes=20))
     ratios = {}
     for value in codes:
         m1, tail = values.get(f"m1_{value}"), values.get(f"tail_{value}")
@@ -253,32 +283,24 @@ def biasloop(context):
 
 # ---- p1db ------------------------------------------------------------------
 
-P1DB_POWERS = np.arange(-30.0, -5.9, 2.0)      # dBm available at RFIN
-P1DB_STOP = 20e-9
+P1DB_POWERS = np.arange(-30.0, -5.9, 2.0)      # dBm available at RFIN, as benches/p1db.sp steps them
+P1DB_STOP = 20e-9                               # the deck's transient, 3 GHz tone
 
 
 def p1db(context):
-    """Input 1-dB compression at 3 GHz at the calibrated code, from stepped tones."""
+    """Input 1-dB compression at 3 GHz at the calibrated code, from the stepped tones of benches/p1db.sp."""
     code, _ = calibrate(context)
-    runs = ""
-    for n, power in enumerate(P1DB_POWERS):
-        emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
-        runs += f"alterparam emf={emf:.6g}\nreset\ntran 2p {P1DB_STOP:.3g} 0 5p\nwrdata p1db_{n}.dat v(rfout)\n"
-    deck = context.preamble("* stepped 3 GHz tones at the calibrated code") + fixed_code(code) + f""".param emf=1m
-Vrf   rfs   0 SIN(0 {{emf}} {tone.FTONE:.6g} 0)
-Rrf   rfs   rfin 50
-Rout  rfout 0 50
-.control
-set wr_singlescale
-set wr_vecnames
-{runs}.endc
-.end
-"""
-    spice.run(deck, context.folder, "p1db", minutes=20)
+    records = [f"p1db_{n}.dat" for n in range(len(P1DB_POWERS))]
+    values = spice.values(run_deck(context, "p1db", "p1db", [f".param code={check_code(code)}"], outputs=records))
+    steps = [values.get(f"pin_{n}") for n in range(len(P1DB_POWERS) + 1)]
+    if steps != [*P1DB_POWERS, None]:
+        raise MeasurementError(f"p1db.sp stepped {steps[:-1]} dBm, not {[float(power) for power in P1DB_POWERS]} dBm")
     gains = []
-    for n, power in enumerate(P1DB_POWERS):
-        record = waves.read_wrdata(context.folder / f"p1db_{n}.dat", ["rfout"])
-        out = tone.amplitude(record["time"], record["rfout"], tone.FTONE, tone.PERIODS)
+    for record, power in zip(records, P1DB_POWERS):
+        wave = waves.read_wrdata(context.folder / record, ["rfout"])
+        if wave["time"][-1] < P1DB_STOP * (1 - meas.TOLERANCE):
+            raise MeasurementError(f"{record}: ends at {wave['time'][-1]:.4g} s, not {P1DB_STOP:.4g} s")
+        out = tone.amplitude(wave["time"], wave["rfout"], tone.FTONE, tone.PERIODS)
         gains.append(20 * np.log10(2 * out / np.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))))
     return {"code": code, "gain_small_db": gains[0], "p1db_in_dbm": compression_point(P1DB_POWERS, gains)}
 

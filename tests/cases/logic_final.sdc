@@ -1,0 +1,15 @@
+###############################################################################
+# Created by write_sdc
+###############################################################################
+current_design sar_fsm
+###############################################################################
+# Timing Constraints
+###############################################################################
+create_clock -name clk -period 100.0000 [get_ports {clk}]
+set_clock_transition 0.1500 [get_clocks {clk}]
+set_clock_uncertainty -setup 0.2000 clk
+set_clock_uncertainty -hold 0.0500 clk
+set_propagated_clock [get_clocks {clk}]
+set_input_delay 20.0000 -clock [get_clocks {clk}] -max -add_delay [get_ports {cmp}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
