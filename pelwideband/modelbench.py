@@ -318,11 +318,17 @@ def load(path):
         raise MeasurementError(f"{path}: not a model record: {error}") from None
 
 
-def run(context):
+def fitted(context):
+    """The block runs of this corner's process, saved as model_data.json, and the model fitted on them."""
     top = top_values()
     records, blocks = grid_runs(context, top)
     save(context.folder, records, blocks, top)
-    model_fit = Fit(records, blocks, top)
+    return Fit(records, blocks, top)
+
+
+def run(context):
+    """The model against the transistors at this corner, and at tt also at 105 C."""
+    model_fit = fitted(context)
     temp = context.temp
     figures = compare(model_fit, context, temp, context.vdd)
     figures["fit_residual_pct"] = 100 * model_fit.residual
@@ -336,10 +342,7 @@ def run(context):
 
 def fit_only(context):
     """The block runs and the fit alone, for `make sweeps`: model_data.json and the model's own code here."""
-    top = top_values()
-    records, blocks = grid_runs(context, top)
-    save(context.folder, records, blocks, top)
-    model_fit = Fit(records, blocks, top)
+    model_fit = fitted(context)
     temp = context.temp
     code, cstar = model_fit.code(temp, context.vdd)
     made = model_fit.predict(code, temp, context.vdd)

@@ -1,0 +1,597 @@
+.. --------------------------------------------------------------------------
+.. datasheet.rst  pelwideband, self-calibrating 2.0-4.0 GHz LNA on SKY130
+.. --------------------------------------------------------------------------
+
+pelwideband datasheet
+=====================
+
+1. Description
+--------------
+
+pelwideband is a low-noise amplifier for 2.0 to 4.0 GHz on SKY130, for the
+receive path of a multi-band radio transceiver. It runs from 1.62 to 1.98 V
+over -40 to 105 C and drives a 50-ohm load from a 50-ohm source.
+
+The input stage is an inductively degenerated nfet_01v8_lvt device (M1, 480 um
+at L = 0.15 um) with a dual resonance at the gate and the source node and a
+res_high_po load peaked by a small inductor; a cascode stage with an RD-LD-CD
+load follows into the 50-ohm port. Gain is held against process and
+temperature by calibration: at power-up a two-pass SAR state machine trims the
+bias of both stages through a 5-bit current DAC until a 1/8-scale replica of
+M1, loaded by res_high_po, shows gm_r RS = 19/7, a ratio taken from a resistor
+divider. The DAC's unit current comes from an on-chip constant-gm generator
+whose gm RB is set by the same resistor, so a code found at one end of the
+temperature range still holds the gain at the other.
+
+Every figure below names the run that made it and says whether it comes from
+the schematics, the extracted layout or the model.
+
+2. Block diagram
+----------------
+
+::
+
+    RFIN -CB-LG-+-G1 [stage1: M1 lvt 480 um, replica pair M1/8]  D1 -CC- G2 [stage2: M2/M3 cascode]  D2 -CO- RFOUT
+                S1 -LS- VSS      RL (PK1) LPK to VDD                     RD || LD || CD to VDD
+    [bias_gen: beta multiplier, RB of RL's unit] -> I0, 10 uA
+       -> [trim_dac: I = I0 (0.40 + 0.04 code)] -> MB1 (M1/48), MB2/MB3 (M2/32), tail diode (MT/24)
+    VREF 1.2 V -> [ref_divider: 6 + 7 + 6 units, swap quad] -> VIP/VIN -> replica -> VRP/VRN
+                                                           -> VKP/VKN ----------------> [comparator] -> CMP
+    CLK 10 MHz, RST_N -> [sar_fsm] <- CMP -> CODE[4:0], SWAP, DONE;  OVR, OVR_WORD[5:0]
+
+The blocks are hand-written SPICE subcircuits in ``blocks/`` and the state
+machine is ``rtl/sar_fsm.sv``. The inductors LG (2.5 nH), LS (0.5 nH), LPK
+(4 nH) and LD (1 nH) are off-core, modelled with Q = 8 at 3 GHz.
+
+3. Ports
+--------
+
+The analog top ``pelwideband`` and the state machine ``sar_fsm`` have these
+ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 16 56
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - RFIN
+     - in
+     - AC-coupled
+     - 50-ohm RF input, through CB (6 pF)
+   * - RFOUT
+     - out
+     - AC-coupled
+     - 50-ohm RF output, through CO (6 pF)
+   * - VREF
+     - in
+     - 1.20 V
+     - divider reference, about 23 uA
+   * - CODE4..CODE0
+     - in
+     - CMOS
+     - bias code, from sar_fsm's code[4:0]
+   * - SWAP
+     - in
+     - CMOS
+     - swaps both divider steps for the second pass, from sar_fsm's swap
+   * - CMP
+     - out
+     - CMOS
+     - comparator output, 1 when the replica's gain reads high
+   * - VDD, VSS
+     - supply
+     - 1.62-1.98 V
+     -
+   * - clk, rst_n
+     - in
+     - CMOS
+     - sar_fsm's 10 MHz clock and active-low asynchronous reset
+   * - ovr, ovr_word[5:0]
+     - in
+     - CMOS
+     - override: while ovr is high, code follows ovr_word[4:0] and swap
+       follows ovr_word[5]; ovr passes two flops
+   * - done
+     - out
+     - CMOS
+     - high once the search has settled
+
+4. Operating conditions
+-----------------------
+
+The specification's range and the four corners at which every row is judged
+are given below; resistors and MIM capacitors move with the devices at the
+slow and fast corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 42
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors, MIMs
+   * - tt
+     - typical
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - slow
+     - 1.62 V
+     - 105 C
+     - high
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_cold
+     - fast
+     - 1.98 V
+     - -40 C
+     - low
+
+Every source in the benches is fed through a real impedance: 50-ohm ports,
+VREF through 100 ohm, the digital pins through kit buffers; the supply ramps
+from 0 in 1 us and reset releases at 2 us. The crossings of the corners (slow
+devices with low resistors and so on) were run outside CI and are in
+doc/crossings.rst.
+
+5. Calibration sequence and timing
+----------------------------------
+
+After reset release the state machine holds the reset code (12) for 2 cycles,
+then tries each bit from the MSB for 2 cycles and clears it when CMP reports
+the gain high. A second pass repeats the search with the divider steps
+swapped and CMP inverted, so the offsets of the replica and the comparator
+change sign between the passes. The code is the rounded mean of the two
+results, and DONE rises 26 cycles (2.6 us) after reset release. While OVR is
+high the code and SWAP follow OVR_WORD and DONE is low; when OVR falls the
+search runs again and DONE rises 28 cycles after the fall.
+
+The calibration figures below come from the cal bench of the sign-off run of revision ed6b292 (``signoff run signoff/pelwideband.toml``, extracted leaves): one
+transient a corner, power-up, search, then an override sweep of all 64 words
+and an OVR exit. The code error is taken against the best code of the 32-code
+sweep; the supply power is measured after calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 16 18 22
+
+   * - Corner
+     - Code
+     - Cycles to DONE
+     - Code error
+     - Cycles after OVR exit
+     - Supply power
+   * - tt
+     - 11
+     - 26
+     - 1 LSB (below)
+     - 28
+     - 21.7 mW
+   * - ss_hot
+     - 11
+     - 26
+     - 0
+     - 28
+     - 18.4 mW
+   * - ss_cold
+     - 12
+     - 26
+     - 1 LSB (below)
+     - 28
+     - 14.3 mW
+   * - ff_cold
+     - 12
+     - 26
+     - 0
+     - 28
+     - 26.6 mW
+
+Under mismatch (20 samples at tt, 5 at ss_cold and ff_cold) the search takes
+26 cycles in every sample and the code stays within 1 LSB of the sweep's best;
+the codes spread from 10 to 16. The comparator's offset sigma over 30 samples
+is 0.82 mV.
+
+6. Electrical characteristics
+-----------------------------
+
+The table gives each row of the specification with its worst value over the
+four corners and the corner where it falls. The column "extracted" is the sign-off run of revision ed6b292 (``signoff run signoff/pelwideband.toml``, extracted leaves), in
+which stage1, stage2 and trim_dac are their extracted layouts (capacitance
+only, parallel fingers merged) and bias_gen, ref_divider and the comparator
+their schematics. The column "schematic" is ``signoff sim
+signoff/pelwideband.toml amp noise cal whole drift biasloop p1db --schematic
+--samples 0`` on revision 7ce52d5, whose blocks, layout scripts and state
+machine are those of this revision; the samples rows were not run on the
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 18
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+     - Worst at
+   * - S21, 2.0-4.0 GHz, after calibration
+     - >= 9 dB
+     - 12.71 dB
+     - 11.09 dB
+     - ss_hot
+   * - S11, 2.0-4.0 GHz
+     - <= -5 dB
+     - -6.16 dB
+     - -7.32 dB
+     - ff_cold
+   * - NF, 2.0-4.0 GHz, .noise
+     - <= 5.5 dB
+     - 3.19 dB
+     - 3.67 dB
+     - ss_hot
+   * - Rollett K, 0.1-20 GHz, calibrated code and codes 0, 31
+     - > 1
+     - 35.5
+     - 37.0
+     - ff_cold
+   * - abs(Delta), 0.1-20 GHz
+     - < 1
+     - 0.986
+     - 0.986
+     - ff_cold
+   * - Bias loop phase margin, codes 0, 12, 31
+     - >= 60 deg
+     - 78.5 deg
+     - 77.5 deg
+     - ff_cold
+   * - I0 generator start-up, 1 us and 100 us ramps
+     - <= 1 us
+     - -
+     - 0.005 us
+     - ss_cold
+   * - Calibration cycles after reset release
+     - <= 40
+     - 26
+     - 26
+     - all
+   * - Code error against the 32-code sweep
+     - <= 2 LSB
+     - 1 LSB
+     - 1 LSB
+     - tt, ss_cold
+   * - Cycles and code error under mismatch, 20 samples at tt
+     - <= 40, <= 2 LSB
+     - -
+     - 26, 1 LSB
+     - tt
+   * - Cycles and code error after an OVR exit
+     - <= 40, <= 2 LSB
+     - 28, 1 LSB
+     - 28, 1 LSB
+     - all, tt
+   * - Comparator offset sigma, 30 samples
+     - <= 1.5 mV
+     - -
+     - 0.82 mV
+     - tt
+   * - Supply power after calibration
+     - <= 30 mW at tt
+     - 21.7 mW
+     - 21.7 mW
+     - tt
+   * - Whole IP, one transient: calibration, then 3 GHz gain (whole_tt)
+     - >= 9 dB
+     - 15.89 dB
+     - 14.54 dB
+     - tt
+   * - Whole IP at every corner (whole)
+     - >= 9 dB
+     - 14.22 dB
+     - 12.78 dB
+     - ss_hot
+   * - Code held from one temperature end, S21 at the other (drift_s21)
+     - >= 9 dB
+     - 13.03 dB
+     - 11.41 dB
+     - ss_cold
+   * - Model S21 at 3 GHz against the transistors (model_s21_3g)
+     - <= 0.5 dB
+     - -
+     - 0.025 dB
+     - ss_hot
+   * - Model's code against the search's (model_code)
+     - <= 1 LSB
+     - -
+     - 0
+     - all
+   * - Trimmed S21 at 3 GHz, spread from tt (goal)
+     - <= 1.5 dB
+     - 1.70 dB, unmet
+     - 1.78 dB, unmet
+     - ss_hot
+   * - Input P1dB at 3 GHz (stretch)
+     - >= -18 dBm
+     - -20.1 dBm, unmet
+     - -19.1 dBm, unmet
+     - tt
+   * - S11 (stretch)
+     - <= -10 dB
+     - -6.16 dB, unmet
+     - -7.32 dB, unmet
+     - ff_cold
+
+The same run at each corner, extracted leaves:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Calibrated code
+     - 11
+     - 11
+     - 12
+     - 12
+   * - S21 least, 2.0-4.0 GHz, dB
+     - 13.00
+     - 11.09
+     - 12.14
+     - 14.82
+   * - S21 at 2 / 3 / 4 GHz, dB
+     - 13.41 / 14.60 / 13.00
+     - 11.58 / 12.84 / 11.09
+     - 12.79 / 13.94 / 12.14
+     - 15.16 / 16.39 / 14.82
+   * - S21 at 3 GHz at the reset code 12, dB
+     - 14.91
+     - 13.16
+     - 13.94
+     - 16.39
+   * - S11 most, 2.0-4.0 GHz, dB
+     - -7.90
+     - -7.87
+     - -8.54
+     - -7.32
+   * - NF most, 2.0-4.0 GHz, dB
+     - 2.50
+     - 3.67
+     - 2.14
+     - 1.64
+   * - Rollett K least; abs(Delta) most
+     - 53.0; 0.985
+     - 84.7; 0.985
+     - 78.9; 0.984
+     - 37.0; 0.986
+   * - Whole IP, 3 GHz gain, dB
+     - 14.54
+     - 12.78
+     - 13.87
+     - 16.32
+   * - Supply power, mW
+     - 21.7
+     - 18.4
+     - 14.3
+     - 26.6
+   * - I0, uA; I0(105 C)/I0(-40 C)
+     - 10.14; 1.383
+     - 10.11; 1.406
+     - 7.19; 1.406
+     - 10.55; 1.368
+   * - I(M1)/(4 I_tail) at the calibrated code (budget 1 +- 0.05)
+     - 1.12
+     - 1.02
+     - 1.19
+     - 1.16
+
+The gain is flat over the band: S21 at 2 GHz less S21 at 4 GHz is 0.40 dB at
+tt and at most 0.65 dB. Input P1dB at 3 GHz is -19.1 dBm at tt (p1db bench,
+stepped tones); the stretch row asks -18 dBm.
+
+.. image:: plot_sparams.png
+
+.. image:: plot_nf.png
+
+.. image:: plot_p1db.png
+
+7. The model
+------------
+
+``pelwideband/model.py`` holds the amplifier's equations, one function a
+quantity: the DAC law, the mirrors, the calibration condition gm_r RS = 19/7,
+the input impedance of the degenerated stage, the input network's Gm, the
+loads at D1 and D2, S21, S11 and the noise factor. Its block figures (the
+Y-matrices of stage1 and stage2 at 2, 3 and 4 GHz, I0, the mirror accuracies,
+the replica's gm_r RS, the channel-noise factor of M1 and M2) are fitted for
+each process against bias current, temperature (-40 to 105 C) and supply
+(1.62 to 1.98 V) from the block runs of ``benches/model_grid.sp`` (32
+operating points, four codes). The model finds the calibrated code itself.
+
+The table compares the model with the transistors in the sign-off run of revision ed6b292 (``signoff run signoff/pelwideband.toml``, extracted leaves): the model bench
+fits the model at the corner's process, takes the code that the transistors'
+search found, and compares S21, S11 and NF at 3 GHz there with an .sp and a
+.noise of the transistor IP at that code; it also prints the code that the
+model finds itself. At tt it repeats the check at 105 C, off the corners, with
+the search run again at 105 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 22 22 22
+
+   * - Corner
+     - Code, search / model
+     - S21 at 3 GHz, transistors / model, dB
+     - S11 at 3 GHz, transistors / model, dB
+     - NF at 3 GHz, transistors / model, dB
+   * - tt
+     - 11 / 11
+     - 14.60 / 14.58
+     - -21.8 / -21.9
+     - 2.06 / 1.94
+   * - ss_hot
+     - 11 / 11
+     - 12.84 / 12.86
+     - -37.6 / -38.7
+     - 3.01 / 2.87
+   * - ss_cold
+     - 12 / 12
+     - 13.94 / 13.95
+     - -26.9 / -26.9
+     - 1.72 / 1.61
+   * - ff_cold
+     - 12 / 12
+     - 16.39 / 16.40
+     - -16.5 / -16.5
+     - 1.37 / 1.26
+   * - tt, 105 C (off the corners)
+     - 11 / 11
+     - 14.18 / 14.17
+     - -
+     - -
+
+The S21 error is at most 0.025 dB (row model_s21_3g, limit 0.5 dB, target
+0.25 dB) and 0.006 dB at tt, 105 C. The model's noise figure reads 0.11 to
+0.14 dB low: it leaves out the induced gate noise, RB1, the cascode device
+and LD's loss. The fitted channel-noise factor of M1 is 1.46 (ff_cold) to
+1.91 (ss_hot). The largest fit residual of any block figure is 1.0 %.
+
+``make sweeps`` fits the model at each process (tt, ss with high resistors, ff
+with low, sf, fs) and runs calibration against supply and temperature on it;
+the generated table is doc/sweeps.rst (from ``doc/sweeps.csv``).
+
+On the model (``make sweeps`` on revision ed6b292, fitted on the extracted
+leaves), the calibrated code over 1.62-1.98 V and -40 to 105 C stays within 9
+to 16 at every process, well inside the 3-28 that leaves room for offsets. S21
+at 3 GHz after calibration is at least 12.86 dB (ss, 1.62 V, 105 C) and at
+most 16.40 dB (ff, -40 C), and NF at 3 GHz at most 2.87 dB; no point misses a
+limit or sits on a rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 30 20
+
+   * - Process
+     - Codes
+     - S21 at 3 GHz, dB
+     - NF at 3 GHz, most
+   * - tt
+     - 9-14
+     - 13.96-15.21
+     - 2.57 dB
+   * - ss (res/cap high)
+     - 9-12
+     - 12.86-14.39
+     - 2.87 dB
+   * - ff (res/cap low)
+     - 11-16
+     - 15.34-16.40
+     - 2.26 dB
+   * - sf
+     - 10-15
+     - 14.08-15.27
+     - 2.56 dB
+   * - fs
+     - 9-13
+     - 13.64-15.43
+     - 2.63 dB
+
+.. image:: plot_sweeps.png
+
+8. Logic
+--------
+
+The state machine ``rtl/sar_fsm.sv`` is checked by three benches of the
+sign-off, none of which an analog corner bears on; the figures are from the sign-off run of revision ed6b292 (``signoff run signoff/pelwideband.toml``, extracted leaves).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Bench
+     - What it does
+     - Result
+   * - fsm_tb
+     - benches/fsm_tb.sv in Icarus, self-checking, around a behavioural loop
+       model (gm R against code with offsets of both signs): both passes,
+       rounding, clipping at 0 and 31, OVR entered, left, held through reset,
+       pulsed mid-search, word changing, reset mid-search
+     - 165 checks, 0 failures
+   * - fsm_reset
+     - benches/fsm_reset_tb.sv: unknown outputs after reset release, six reset
+       situations
+     - 483 samples, 0 unknown
+   * - fsm_flow
+     - the stock OpenROAD flow (flow/), sky130hd, 10 MHz clock, timed at
+       ss 100 C 1.60 V and ff -40 C 1.95 V with a 5 % derate
+     - setup slack 77.48 ns, hold slack 0.153 ns, 0 routing violations
+
+After the flow the state machine has 31 flip-flops and 210 cells (1773 um2
+of cells, fill included) on a core of about 67 um a side.
+
+9. Rows not met
+---------------
+
+Every locked row is met. What is not met stands in ``signoff/pending``, which
+CI prints:
+
+- Goal s21_3g_trim_spread_db: trimmed S21 at 3 GHz is 12.84 dB at ss_hot
+  against 14.60 dB at tt, 1.78 dB apart against 1.5 dB, unmet after three
+  recorded attempts (notes/gain-spread.md). The resistor and capacitor corner
+  and 105 C take most of it, and the binding S21 row keeps 2.1 dB of margin.
+- stage2 alone at the crossing ss, 1.62 V, 105 C, res/cap low: 3.30 dB against
+  its own row of 3.8 dB (doc/crossings.rst); the IP's rows hold there.
+- Two findings of the logic bench in rtl/sar_fsm.sv, not mended: rst_n is
+  released into the flops without a release synchroniser, and ovr_word is
+  registered without one (the host sets the word before raising OVR).
+
+The stretch rows, which gate nothing, are printed by every sign-off run:
+input P1dB at 3 GHz is -19.1 dBm against -18 dBm, and S11 -7.32 dB against
+-10 dB. Outside the rows: I(M1)/(4 I_tail) at the calibrated code is 1.02 to
+1.19 against its budget of 1 +- 0.05 (notes/mb1-cascode-headroom.md), and
+bias_gen, ref_divider, the comparator and the top are not drawn yet
+(section 10).
+
+10. Layout and area
+-------------------
+
+stage1, stage2 and trim_dac are drawn in Magic by the scripts in ``layout/``
+(kit device generators and standard cells, straight wires) and extracted with
+capacitance only; every bench of the sign-off simulates their extracted
+netlists, with parallel fingers merged. bias_gen, ref_divider and the
+comparator are not drawn yet and are simulated from their schematics; the top
+is not drawn, and its routes carry wire-load estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Leaf
+     - Area
+     - Own row, extracted, over tt, ss_hot, ff_cold (``signoff run signoff/LEAF.toml``, revision ed6b292)
+   * - stage1
+     - 2267 um2
+     - gm_r RS 2.68 to 2.76, within 2.0-4.0
+   * - stage2
+     - 3643 um2
+     - S21 at 3 GHz 4.57 to 6.33 dB, at least 3.8 dB
+   * - trim_dac
+     - 19321 um2
+     - INL 0.09 to 0.44, at most 0.5 LSB
+
+The drawn core is 0.025 mm2 without the inductors and the top's MIMs. Each
+leaf is DRC-clean in KLayout's and Magic's rules and matches its schematic in
+Netgen (signoff/LEAF.toml). The picture is rendered from the GDS of ``make layout`` at one scale by
+``doc/plots.py``; doc/layout_stage1.png, layout_stage2.png and
+layout_trim_dac.png show each leaf alone.
+
+.. image:: layout_core.png

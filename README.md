@@ -36,22 +36,26 @@ not drawn yet and are simulated from their schematics.
 
 ## 2. Results
 
-The figures below come from the benches of `signoff/pelwideband.toml`. The
-column "extracted" is the sign-off run, in which stage1, stage2 and trim_dac
-are their extracted layouts (capacitance only, parallel fingers merged by
-`make extracted`) and the other blocks their schematics; "CI" is that run as
-`.ci/run` calls it on a clean clone of this revision, and its tables are
-written to `build/signoff/pelwideband/spec/table.md` and `values.csv`. The
-column "schematic" is `signoff sim signoff/pelwideband.toml amp noise cal
-whole drift biasloop p1db --schematic --samples 0` on this revision, every
-block from its schematic. The comparator offset is sampled only in the
-sign-off run.
+The figures below come from the benches of `signoff/pelwideband.toml`; the
+datasheet, doc/datasheet.rst, gives them in full with the corner figures, the
+model, the sweeps, the logic and the layout, and its main table is this one.
+The column "extracted" is the sign-off run of revision ed6b292 (`signoff run
+signoff/pelwideband.toml`), in which stage1, stage2 and trim_dac are their
+extracted layouts (capacitance only, parallel fingers merged by `make
+extracted`) and the other blocks their schematics; `.ci/run` makes the same
+run on a clean clone and writes its tables to
+`build/signoff/pelwideband/spec/table.md` and `values.csv`. The column
+"schematic" is `signoff sim signoff/pelwideband.toml amp noise cal whole drift
+biasloop p1db --schematic --samples 0` on revision 7ce52d5, whose blocks,
+layout scripts and state machine are those of this revision. The comparator
+offset, the mismatch rows, the model and the logic are run only in the
+sign-off.
 
 The table gives the worst value over the corners tt (1.8 V, 27 C), ss_hot
 (1.62 V, 105 C, res/cap high), ss_cold (1.62 V, -40 C, res/cap high) and
 ff_cold (1.98 V, -40 C, res/cap low), with the corner where it falls.
 
-| Row | Limit | Schematic | Extracted (CI) | At |
+| Row | Limit | Schematic | Extracted | At |
 |---|---|---|---|---|
 | S21, 2.0-4.0 GHz, after calibration | >= 9 dB | 12.71 dB | 11.09 dB | ss_hot |
 | S11, 2.0-4.0 GHz | <= -5 dB | -6.16 dB | -7.32 dB | ff_cold |
@@ -73,9 +77,14 @@ ff_cold (1.98 V, -40 C, res/cap low), with the corner where it falls.
 | Untrimmed S21 at 3 GHz, spread (printed) | - | 1.65 dB | 1.75 dB | ss_hot |
 | Input P1dB at 3 GHz (stretch) | >= -18 dBm | -20.1 dBm, unmet | -19.1 dBm, unmet | tt |
 | S11 stretch | <= -10 dB | -6.16 dB, unmet | -7.32 dB, unmet | ff_cold |
-| Model S21 against transistors | <= 0.5 dB | not built | not built | - |
+| Model S21 at 3 GHz against the transistors (model_s21_3g) | <= 0.5 dB | - | 0.025 dB | ss_hot |
+| Model's code against the search's (model_code) | <= 1 LSB | - | 0 | all |
+| SAR FSM bench: failed checks of 165 (fsm_bench) | 0 | - | 0 | - |
+| SAR FSM reset test: unknown outputs (fsm_reset) | 0 | - | 0 | - |
+| SAR FSM after the stock OpenROAD flow: setup / hold slack, slow and fast, 5 % derate | >= 0 ns | - | 77.48 / 0.153 ns | - |
+| SAR FSM after the flow: routing violations (fsm_route) | 0 | - | 0 | - |
 
-On the extracted leaves the calibrated codes are 11 at tt and ss_hot and 12 at
+In that run the calibrated codes are 11 at tt and ss_hot and 12 at
 ss_cold and ff_cold, and S21 at 3 GHz after calibration is 14.60, 12.84,
 13.94 and 16.39 dB. The gain is flat over the band: S21 at 2 GHz less S21 at
 4 GHz is 0.40 dB at tt and at most 0.65 dB at the corners. The supply power is
@@ -83,6 +92,14 @@ ss_cold and ff_cold, and S21 at 3 GHz after calibration is 14.60, 12.84,
 `make mismatch`) the trimmed S21 at 3 GHz spreads from 14.15 to 15.36 dB. At
 the crossings of the corners (`make crossings`) every block works and the IP's
 rows hold; the figures are in doc/crossings.rst.
+
+The model, `pelwideband/model.py`, holds the amplifier's equations and is
+fitted at each process from the block runs of `benches/model_grid.sp`; it
+finds the calibrated code itself and gives S21 at 3 GHz within 0.025 dB of
+the transistors at the four corners and at tt, 105 C. On the model (`make
+sweeps`, doc/sweeps.rst), calibration over 1.62-1.98 V and -40 to 105 C at the
+tt, ss, ff, sf and fs processes lands on codes 9 to 16 with S21 at 3 GHz of
+12.86 dB at least.
 
 A row of the specification that is not met, or whose part is not built yet,
 is listed in `signoff/pending` with its reason, and `.ci/run` prints that list.
@@ -147,8 +164,10 @@ pictures below are rendered from the GDS by `layout/render.py`.
 ## 6. Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic and KLayout,
-Python 3.11 with the packages of `requirements.txt`, the SKY130 kit under
-`$PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the
+OpenROAD-flow-scripts under `$FLOW_HOME` (with Yosys and OpenROAD) and the
+kit's sky130_fd_sc_hd library, Python 3.11 with the packages of
+`requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and the sign-off command
+`signoff`, which judges every row of the
 specification at every corner. Only a run whose last line reads SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that everything that failed is on the
 pending list.
@@ -166,7 +185,9 @@ make test        # the measurement and logic tests (pytest)
 `.ci/run` calls `make layout`, `make extracted` and `make test`, and then
 `signoff run` on each configuration in `signoff/`. `make signoff` runs the
 sign-off of the IP alone; `make crossings` and `make mismatch` run the studies
-of doc/crossings.rst, outside CI.
+of doc/crossings.rst, `make sweeps` the model's calibration against supply and
+temperature (doc/sweeps.rst), and `make plots` the datasheet's plots from the
+sign-off run, all outside CI.
 
 ## 8. Layout of the repository
 
@@ -175,10 +196,11 @@ of doc/crossings.rst, outside CI.
 | blocks/ | the analog blocks and the analog top |
 | layout/ | the Magic scripts of the drawn leaves and the script that renders them |
 | rtl/ | the state machine and its d_cosim wrapper |
-| benches/ | ngspice benches and their fixtures |
-| pelwideband/ | measurement code, the finger merge and the command benches |
+| flow/ | the stock OpenROAD flow's configuration for the state machine |
+| benches/ | ngspice benches, the decks of the command benches, and the state machine's SystemVerilog benches |
+| pelwideband/ | measurement code, the model and its fit, the finger merge and the command benches |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| studies/ | configurations of the crossings and the mismatch study |
+| studies/ | configurations of the crossings, the mismatch study and the model sweeps |
 | tests/ | pytest tests, their decks and the planted faults |
-| doc/ | design review, crossings, layout pictures |
+| doc/ | datasheet, design review, crossings, model sweeps, plots and layout pictures |
 | notes/ | design failures met, with cause and fix |
