@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * fixed_code.inc  the IP at a fixed code: supply, reference and code pins
 * ----------------------------------------------------------------------------
-* Included by sparams.sp, noise.sp, p1db.sp, reference.sp, loop_gain.sp and
-* bias_ratio.sp. Needs .param vdd (the corner's header) and .param code
+* Included by sparams.sp, noise.sp, p1db.sp, reference.sp, loop_gain.sp,
+* bias_ratio.sp and model_grid.sp. Needs .param vdd (the corner's header) and .param code
 * (0 to 31) before it; `alterparam code=N` then `reset` moves the code pins.
 * Each code pin is driven by a kit buffer from a source at 0 or vdd, as the
 * state machine's output buffers drive it; SWAP is held low, and the bench

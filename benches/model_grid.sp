@@ -7,7 +7,8 @@ model_grid: block runs of the model bench over temperature, supply and code
 *   preamble.inc  four .include lines: the corner's models ($SIGNOFF_HEADER),
 *                 the cells ($SIGNOFF_NETLIST), the kit's standard cells and
 *                 the analog top blocks/pelwideband.spice
-* Nothing else is generated.
+* Nothing else is generated. benches/fixed_code.inc is found through
+* ngspice's sourcepath, which signoff's .spiceinit sets to the project.
 *
 * At each point of the grid (temperature x supply x code):
 *   1. an operating point of the whole IP at that fixed code: I0, the
@@ -24,26 +25,12 @@ model_grid: block runs of the model bench over temperature, supply and code
 
 .include preamble.inc
 
-* ---- the IP at a fixed code, sources as in the sign-off benches -------------
-Vsup  vsup  0 1.8
-Rsup  vsup  vdd 0.05
-Vref  vrefs 0 1.2
-Rref  vrefs vref 100
-Vt4   t4 0 0
-Vt3   t3 0 0
-Vt2   t2 0 0
-Vt1   t1 0 0
-Vt0   t0 0 0
-Xt4   t4 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
-Xt3   t3 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
-Xt2   t2 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
-Xt1   t1 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
-Xt0   t0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
-Xts   0 0 0 vdd vdd swap sky130_fd_sc_hd__buf_2
-Xip   rfin rfout vref code4 code3 code2 code1 code0 swap cmp vdd 0 pelwideband
+* ---- the IP at a fixed code: benches/fixed_code.inc, its code pins and
+* supply then set by `alter` at each point (no re-parse)
+.param code=0
+.include benches/fixed_code.inc
 Rin   rfin  0 50
 Rout  rfout 0 50
-.nodeset v(xip.xbg.vn)=0.65
 
 * ---- stage1 as a 4-port: bias source, tee and port on each signal net -------
 Vb1g  b1g 0 0

@@ -40,10 +40,6 @@ class Context:
         cells = netlist or self.netlist
         return f".include {self.header}\n.include {cells}\n.include {KIT_CELLS}\n.include {ROOT}/blocks/pelwideband.spice\n"
 
-    def preamble(self, title, netlist=None):
-        """A deck's title line and its includes, for a deck that a module builds itself."""
-        return f"{title}\n" + self.includes(netlist)
-
     def write_preamble(self, name="preamble.inc", netlist=None):
         """Write the includes into the run folder as `name`, which the decks of benches/ include."""
         (self.folder / name).write_text(f"* {name}  models and cells of this run, written by pelwideband.bench\n" + self.includes(netlist))
@@ -101,16 +97,6 @@ def calibrate(context, temp=None):
     record = waves.read_wrdata(context.folder / f"powerup_{celsius}.dat", ["done", *waves.BITS])
     cycles, _ = waves.settle(record, context.vdd)
     return waves.code_at(record, DONE_BY, context.vdd), cycles
-
-
-def fixed_code(code):
-    """Lines that put benches/fixed_code.inc in a deck at `code`: supply, references and code pins driven by kit buffers."""
-    return f".param code={check_code(code)}\n.include {DECKS}/fixed_code.inc\n"
-
-
-def alter(code):
-    """Control lines that move a deck with benches/fixed_code.inc to `code`."""
-    return f"alterparam code={check_code(code)}\nreset\n"
 
 
 # ---- amp -------------------------------------------------------------------

@@ -287,12 +287,12 @@ def transistors(context, code, temp=None):
 
 
 def compare(model_fit, context, temp, vdd, code_temp=None):
-    """Figures of the model against the transistors at the code the search found at `temp`."""
+    """(the model's prediction, its figures against the transistors) at the code the search found at `temp`."""
     code, _ = bench.calibrate(context, temp=code_temp)
     code_model, cstar = model_fit.code(temp, vdd)
     made = model_fit.predict(code, temp, vdd)
     real = transistors(context, code, temp=code_temp)
-    return {"code": code, "code_model": code_model, "code_model_continuous": cstar,
+    return made, {"code": code, "code_model": code_model, "code_model_continuous": cstar,
             "code_error_lsb": abs(code_model - code),
             "s21_3g_db": real["s21_db"], "s21_3g_model_db": made["s21_db"],
             "s21_3g_error_db": abs(made["s21_db"] - real["s21_db"]),
@@ -330,12 +330,11 @@ def run(context):
     """The model against the transistors at this corner, and at tt also at 105 C."""
     model_fit = fitted(context)
     temp = context.temp
-    figures = compare(model_fit, context, temp, context.vdd)
+    named, figures = compare(model_fit, context, temp, context.vdd)
     figures["fit_residual_pct"] = 100 * model_fit.residual
-    named = model_fit.predict(figures["code"], temp, context.vdd)
     figures.update({name: named[name] for name in ("gm1", "cgs1", "cgd1", "c_d1", "rl", "gm2", "c_d2", "rd", "gamma1", "gamma2")})
     if os.environ.get("SIGNOFF_CORNER") == "tt":
-        hot = compare(model_fit, context, OFF_CORNER_TEMP, context.vdd, code_temp=OFF_CORNER_TEMP)
+        _, hot = compare(model_fit, context, OFF_CORNER_TEMP, context.vdd, code_temp=OFF_CORNER_TEMP)
         figures.update({f"{name}_105c": hot[name] for name in ("code", "code_model", "s21_3g_db", "s21_3g_model_db", "s21_3g_error_db")})
     return figures
 
