@@ -218,8 +218,8 @@ schematics.
 
    * - Row
      - Limit
-     - Schematic
-     - Extracted
+     - Schematic (signoff sim --schematic, 7ce52d5)
+     - Extracted (signoff run, ed6b292)
      - Worst at
    * - S21, 2.0-4.0 GHz, after calibration
      - >= 9 dB

@@ -55,7 +55,7 @@ The table gives the worst value over the corners tt (1.8 V, 27 C), ss_hot
 (1.62 V, 105 C, res/cap high), ss_cold (1.62 V, -40 C, res/cap high) and
 ff_cold (1.98 V, -40 C, res/cap low), with the corner where it falls.
 
-| Row | Limit | Schematic | Extracted | At |
+| Row | Limit | Schematic (signoff sim --schematic, 7ce52d5) | Extracted (signoff run, ed6b292) | At |
 |---|---|---|---|---|
 | S21, 2.0-4.0 GHz, after calibration | >= 9 dB | 12.71 dB | 11.09 dB | ss_hot |
 | S11, 2.0-4.0 GHz | <= -5 dB | -6.16 dB | -7.32 dB | ff_cold |
