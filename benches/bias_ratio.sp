@@ -8,9 +8,10 @@ bias_ratio: M1's bias current against four times the replica tail's
 * the sum over the devices that the netlist holds for it.
 *
 * Written by the bench into the run folder:
-*   preamble.inc    four .include lines: the corner's models
+*   preamble.inc    five .include lines: the corner's models
 *                   ($SIGNOFF_HEADER), the cells ($SIGNOFF_NETLIST), the kit's
-*                   standard cells and the analog top blocks/pelwideband.spice
+*                   standard cells, the analog top blocks/pelwideband.spice
+*                   and the IP on its fixture, benches/die.inc
 *   bias_ratio.inc  the calibrated code, .param code_cal=C, then in .control
 *                   the drain-current vectors of M1's and MT's devices as the
 *                   netlist names them, `set m1_fingers = ( ... )` and

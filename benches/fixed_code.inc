@@ -6,7 +6,8 @@
 * (0 to 31) before it; `alterparam code=N` then `reset` moves the code pins.
 * Each code pin is driven by a kit buffer from a source at 0 or vdd, as the
 * state machine's output buffers drive it; SWAP is held low, and the bench
-* terminates RFIN and RFOUT.
+* terminates RFIN and RFOUT. The IP itself comes with the run's preamble,
+* on the die bench (benches/die.inc) or in its package (benches/package.inc).
 
 * bits of the code, MSB first
 .param b4={floor(code/16) - 2*floor(code/32)}
@@ -33,9 +34,6 @@ Xt1 t1 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 Vt0 t0 0 {b0*vdd}
 Xt0 t0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 Xts   0 0 0 vdd vdd swap sky130_fd_sc_hd__buf_2
-
-* the IP
-Xip   rfin rfout vref code4 code3 code2 code1 code0 swap cmp vdd 0 pelwideband
 
 * bias_gen has a zero-current state: start the operating point off it
 .nodeset v(xip.xbg.vn)=0.65

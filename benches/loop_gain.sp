@@ -15,9 +15,10 @@ loop_gain: loop gain of the two bias references, broken at their mirror gates
 *                     the MB1 and MB2 devices are found by the bench in the
 *                     netlist as extracted (fingers, drain and source either
 *                     way round)
-*   loop_preamble.inc four .include lines: the corner's models
+*   loop_preamble.inc five .include lines: the corner's models
 *                     ($SIGNOFF_HEADER), loop_cells.spice, the kit's standard
-*                     cells and the analog top blocks/pelwideband.spice
+*                     cells, the analog top blocks/pelwideband.spice
+*                     and the IP on its fixture, benches/die.inc
 * No number of the run is generated. benches/fixed_code.inc is found through
 * ngspice's sourcepath, which signoff's .spiceinit, copied into the run
 * folder, sets to the project.

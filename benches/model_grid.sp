@@ -4,9 +4,10 @@ model_grid: block runs of the model bench over temperature, supply and code
 * ----------------------------------------------------------------------------
 * Run by pelwideband.modelbench in its run folder, at one corner's process.
 * Written by the bench into the run folder:
-*   preamble.inc  four .include lines: the corner's models ($SIGNOFF_HEADER),
-*                 the cells ($SIGNOFF_NETLIST), the kit's standard cells and
+*   preamble.inc  five .include lines: the corner's models ($SIGNOFF_HEADER),
+*                 the cells ($SIGNOFF_NETLIST), the kit's standard cells,
 *                 the analog top blocks/pelwideband.spice
+*                 and the IP on its fixture, benches/die.inc
 * Nothing else is generated. benches/fixed_code.inc is found through
 * ngspice's sourcepath, which signoff's .spiceinit sets to the project.
 *

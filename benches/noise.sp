@@ -9,9 +9,11 @@ noise: input-referred noise of the IP at a fixed code
 * a run that the bench names otherwise (model_noise) takes it under its name.
 *
 * Written by the bench into the run folder:
-*   preamble.inc  four .include lines: the corner's models ($SIGNOFF_HEADER),
-*                 the cells ($SIGNOFF_NETLIST), the kit's standard cells and
+*   preamble.inc  five .include lines: the corner's models ($SIGNOFF_HEADER),
+*                 the cells ($SIGNOFF_NETLIST), the kit's standard cells,
 *                 the analog top blocks/pelwideband.spice
+*                 and the IP on its fixture, benches/die.inc (the package
+*                 bench: benches/package.inc)
 *   noise.inc     one line, the run's numbers:
 *                 .param code=C temp_run=T points=N f_lo=F1 f_hi=F2
 * benches/fixed_code.inc is found through ngspice's sourcepath, which

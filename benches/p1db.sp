@@ -10,9 +10,10 @@ p1db: stepped 3 GHz tones through the IP at the calibrated code
 * which it falls 1 dB below its value at -30 dBm.
 *
 * Written by the bench into the run folder:
-*   preamble.inc  four .include lines: the corner's models ($SIGNOFF_HEADER),
-*                 the cells ($SIGNOFF_NETLIST), the kit's standard cells and
+*   preamble.inc  five .include lines: the corner's models ($SIGNOFF_HEADER),
+*                 the cells ($SIGNOFF_NETLIST), the kit's standard cells,
 *                 the analog top blocks/pelwideband.spice
+*                 and the IP on its fixture, benches/die.inc
 *   p1db.inc      one line, the calibrated code: .param code=C
 * benches/fixed_code.inc is found through ngspice's sourcepath, which
 * signoff's .spiceinit, copied into the run folder, sets to the project.

@@ -2,18 +2,21 @@ powerup: power-up calibration of the whole IP, for the command benches
 * ----------------------------------------------------------------------------
 * powerup.sp  power-up trim search, read back by the command benches
 * ----------------------------------------------------------------------------
-* Run by pelwideband.bench.calibrate for the benches amp, noise, p1db, drift
-* and biasloop, which then hold the code it finds. The supply ramps in 1 us,
-* reset releases at 2 us and DONE rises by 4.6 us; the bench reads CODE at
-* 5.1 us and counts the cycles to DONE from the record powerup_T.dat, T the
-* run's temperature in C. No tone, no override.
+* Run by pelwideband.bench.calibrate for the benches amp, noise, p1db, drift,
+* biasloop and package, which then hold the code it finds. The supply ramps
+* in 1 us, reset releases at 2 us and DONE rises by 4.6 us; the bench reads
+* CODE at 5.1 us and counts the cycles to DONE from the record the run names.
+* No tone, no override.
 *
 * Written by the bench into the run folder:
-*   preamble.inc  four .include lines: the corner's models ($SIGNOFF_HEADER),
-*                 the cells ($SIGNOFF_NETLIST), the kit's standard cells and
-*                 the analog top blocks/pelwideband.spice
-*   powerup.inc   one line, the run's temperature: .param temp_run=T (the
-*                 corner's, or the other end of the range for drift)
+*   preamble.inc  five .include lines: the corner's models ($SIGNOFF_HEADER),
+*                 the cells ($SIGNOFF_NETLIST), the kit's standard cells,
+*                 the analog top blocks/pelwideband.spice, and the IP on the
+*                 die bench (benches/die.inc) or in its package
+*                 (benches/package.inc)
+*   powerup.inc   the run's temperature, .param temp_run=T (the corner's, or
+*                 the other end of the range for drift), and in .control
+*                 `set record = NAME`, the record NAME.dat
 *   fixture.inc   benches/fsm_io.inc and benches/rig.inc, with the state
 *                 machine's build linked into the run folder (d_cosim folds
 *                 the case of its path) and their own .include lines dropped
@@ -33,6 +36,6 @@ powerup: power-up calibration of the whole IP, for the command benches
 run
 set wr_singlescale
 set wr_vecnames
-wrdata powerup_{$&temp_run}.dat v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata {$record}.dat v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

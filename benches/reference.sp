@@ -8,9 +8,10 @@ reference: I0 of the on-chip generator at both temperature ends
 * the temperature as temp_N; the bench takes I0(105 C)/I0(-40 C).
 *
 * Written by the bench into the run folder:
-*   preamble.inc  four .include lines: the corner's models ($SIGNOFF_HEADER),
-*                 the cells ($SIGNOFF_NETLIST), the kit's standard cells and
+*   preamble.inc  five .include lines: the corner's models ($SIGNOFF_HEADER),
+*                 the cells ($SIGNOFF_NETLIST), the kit's standard cells,
 *                 the analog top blocks/pelwideband.spice
+*                 and the IP on its fixture, benches/die.inc
 *   reference.inc one line, the calibrated code: .param code=C
 * benches/fixed_code.inc is found through ngspice's sourcepath, which
 * signoff's .spiceinit, copied into the run folder, sets to the project.

@@ -40,8 +40,8 @@ Row5  ow5s ow5 1k
 * trim search
 Xfsm  clk rstn cmp ovr ow5 ow4 ow3 ow2 ow1 ow0 code4 code3 code2 code1 code0 swap done vdd 0 sar_fsm_io
 
-* the IP between 50-ohm ports
+* the IP between 50-ohm ports, on the die bench's nets
 Vrf   rfs  0   SIN(0 {tone} {ftone} {tdelay})
 Rrf   rfs  rfin 50
-Xip   rfin rfout vref code4 code3 code2 code1 code0 swap cmp vdd 0 pelwideband
+.include die.inc
 Rout  rfout 0  50

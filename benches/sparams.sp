@@ -9,9 +9,11 @@ sparams: S-parameters of the IP at fixed codes, 0.1-20 GHz
 * 0.1 to 20 GHz, written as a Touchstone file.
 *
 * Written by the bench into the run folder:
-*   preamble.inc  four .include lines: the corner's models ($SIGNOFF_HEADER),
-*                 the cells ($SIGNOFF_NETLIST), the kit's standard cells and
+*   preamble.inc  five .include lines: the corner's models ($SIGNOFF_HEADER),
+*                 the cells ($SIGNOFF_NETLIST), the kit's standard cells,
 *                 the analog top blocks/pelwideband.spice
+*                 and the IP on its fixture, benches/die.inc (the package
+*                 bench: benches/package.inc)
 *   sparams.inc   the run's numbers: .param code=C temp_run=T, the code the
 *                 deck starts at and its temperature; then in .control the
 *                 sweeps, `set files = ( ... )` and `set codes = ( ... )`,

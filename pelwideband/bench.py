@@ -16,7 +16,9 @@ DECKS = ROOT / "benches"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SWEEP_POINTS = 400                      # 0.1-20 GHz, 50 MHz apart, as benches/sparams.sp sweeps
 RESET_CODE = 12
+DUTS = ("die", "package")               # benches/die.inc: pins on the board's nets; benches/package.inc: through bond wires
 DONE_BY = 5.1e-6                        # code read-back time of benches/powerup.sp
+BOND = 1e-9                             # bond wire of benches/package.inc
 
 
 # ---- run context -----------------------------------------------------------
@@ -25,7 +27,7 @@ class Context:
     """Paths and conditions that signoff gives a command bench."""
 
     def __init__(self):
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
                    if name not in os.environ]
         if missing:
             raise MeasurementError(f"not run by signoff: {', '.join(missing)} unset")
@@ -34,26 +36,30 @@ class Context:
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.corner = os.environ["SIGNOFF_CORNER"]
 
-    def includes(self, netlist=None):
-        """The four .include lines of a deck: the corner's models, the cells, the kit's standard cells, the top."""
+    def includes(self, netlist=None, dut="die"):
+        """The five .include lines of a deck: the corner's models, the cells, the kit's standard cells, the top, and the IP on the die bench or in its package."""
+        if dut not in DUTS:
+            raise MeasurementError(f"no bench fixture {dut!r}: one of {', '.join(DUTS)}")
         cells = netlist or self.netlist
-        return f".include {self.header}\n.include {cells}\n.include {KIT_CELLS}\n.include {ROOT}/blocks/pelwideband.spice\n"
+        return "".join(f'.include "{path}"\n' for path in (self.header, cells, KIT_CELLS, ROOT / "blocks/pelwideband.spice", DECKS / f"{dut}.inc"))
 
-    def write_preamble(self, name="preamble.inc", netlist=None):
+    def write_preamble(self, name="preamble.inc", netlist=None, dut="die"):
         """Write the includes into the run folder as `name`, which the decks of benches/ include."""
-        (self.folder / name).write_text(f"* {name}  models and cells of this run, written by pelwideband.bench\n" + self.includes(netlist))
+        (self.folder / name).write_text(f"* {name}  models and cells of this run, written by pelwideband.bench\n" + self.includes(netlist, dut))
 
 
-def run_deck(context, deck, name, lines=None, outputs=()):
+def run_deck(context, deck, name, lines=None, outputs=(), dut="die"):
     """Run benches/DECK.sp in the run folder as NAME.sp and return its log.
 
     `lines`, the run's numbers, are written first as DECK.inc, which the deck
-    includes. The files `outputs` that the run writes are removed before it,
+    includes; the preamble brings the IP on the die bench or in its package
+    (`dut`). The files `outputs` that the run writes are removed before it,
     so that a run that does not write one leaves none to be read.
     """
     context.folder.mkdir(parents=True, exist_ok=True)
-    context.write_preamble()
+    context.write_preamble(dut=dut)
     if lines is not None:
         (context.folder / f"{deck}.inc").write_text(
             f"* {deck}.inc  numbers of run {name} of benches/{deck}.sp, written by pelwideband.bench\n" + "".join(line + "\n" for line in lines))
@@ -84,35 +90,40 @@ def rig(folder):
     link.symlink_to(build)
     harness = (ROOT / "benches/fsm_io.inc").read_text().replace("$ROOT/build/sar_fsm.vvp", "./sar_fsm.vvp")
     fixture = (ROOT / "benches/rig.inc").read_text()
-    fixture = fixture.replace(".include ../blocks/pelwideband.spice\n", "").replace(".include fsm_io.inc\n", "")
+    for line in (".include ../blocks/pelwideband.spice\n", ".include fsm_io.inc\n", ".include die.inc\n"):
+        if line not in fixture:
+            raise MeasurementError(f"benches/rig.inc has no line {line.strip()!r} to take from it")
+        fixture = fixture.replace(line, "")
     return harness + fixture
 
 
-def calibrate(context, temp=None):
-    """The code that the FSM finds after power-up at this corner and sample, or at another temperature."""
+def calibrate(context, temp=None, dut="die"):
+    """The code that the FSM finds after power-up at this corner and sample, at another temperature, or in the package."""
     celsius = run_temp(context, temp)
     context.folder.mkdir(parents=True, exist_ok=True)
     (context.folder / "fixture.inc").write_text(rig(context.folder))
-    run_deck(context, "powerup", f"powerup_{celsius}", [f".param temp_run={celsius}"], outputs=[f"powerup_{celsius}.dat"])
-    record = waves.read_wrdata(context.folder / f"powerup_{celsius}.dat", ["done", *waves.BITS])
+    name = f"powerup_{celsius}" if dut == "die" else f"powerup_{dut}_{celsius}"
+    run_deck(context, "powerup", name, [f".param temp_run={celsius} lbond={BOND:g}", ".control", f"set record = {name}", ".endc"], outputs=[f"{name}.dat"], dut=dut)
+    record = waves.read_wrdata(context.folder / f"{name}.dat", ["done", *waves.BITS])
     cycles, _ = waves.settle(record, context.vdd)
     return waves.code_at(record, DONE_BY, context.vdd), cycles
 
 
 # ---- amp -------------------------------------------------------------------
 
-def sparams(context, base, codes, temp=None, name="amp"):
+def sparams(context, base, codes, temp=None, name="amp", dut="die", bond=BOND):
     """{label: Network} of .sp runs at the fixed codes {label: code}, at the header's or another temperature.
 
     One run of benches/sparams.sp, which starts at code `base` and sweeps
-    each code in turn into NAME_LABEL.s2p.
+    each code in turn into NAME_LABEL.s2p; in the package, with bond wires
+    of `bond` henry.
     """
     if not codes or not all(re.fullmatch(r"\w+", str(label)) for label in codes):
         raise MeasurementError(f"S-parameter labels must be words, at least one: {list(codes)}")
     files = [f"{name}_{label}" for label in codes]
-    lines = [f".param code={check_code(base)} temp_run={run_temp(context, temp)}", ".control",
+    lines = [f".param code={check_code(base)} temp_run={run_temp(context, temp)} lbond={bond:g}", ".control",
              f"set files = ( {' '.join(files)} )", f"set codes = ( {' '.join(str(check_code(value)) for value in codes.values())} )", ".endc"]
-    run_deck(context, "sparams", name, lines, outputs=[f"{file}.s2p" for file in files])
+    run_deck(context, "sparams", name, lines, outputs=[f"{file}.s2p" for file in files], dut=dut)
     return {label: meas.load_touchstone(context.folder / f"{file}.s2p", points=SWEEP_POINTS, f_stop=20e9) for label, file in zip(codes, files)}
 
 
@@ -182,14 +193,14 @@ def drift(context):
 
 # ---- noise -----------------------------------------------------------------
 
-def noise_run(context, code, points=21, f_lo=2e9, f_hi=4e9, name="noise", temp=None):
+def noise_run(context, code, points=21, f_lo=2e9, f_hi=4e9, name="noise", temp=None, dut="die"):
     """(frequency, input-referred noise density) at a fixed code, port resistor at 290 K: benches/noise.sp.
 
     The deck writes noise.dat, which a run of another name renames to its own.
     """
     line = (f".param code={check_code(code)} temp_run={run_temp(context, temp)} points={int(points)} "
-            f"f_lo={f_lo:g} f_hi={f_hi:g}")
-    run_deck(context, "noise", name, [line], outputs=["noise.dat", f"{name}.dat"])
+            f"f_lo={f_lo:g} f_hi={f_hi:g} lbond={BOND:g}")
+    run_deck(context, "noise", name, [line], outputs=["noise.dat", f"{name}.dat"], dut=dut)
     record = context.folder / f"{name}.dat"
     if name != "noise" and (context.folder / "noise.dat").is_file():
         os.replace(context.folder / "noise.dat", record)
@@ -311,7 +322,70 @@ def compression_point(powers, gains, drop=1.0):
     return float(powers[i - 1] + share * (powers[i] - powers[i - 1]))
 
 
-BENCHES = {"amp": amp, "drift": drift, "noise": noise, "biasloop": biasloop, "p1db": p1db}
+# ---- package ---------------------------------------------------------------
+
+DOMAINS = ("vdd1", "vdd2", "vdda")      # supply_DOMAIN.dat of benches/supply.sp
+SUPPLY_POINTS = 231                     # 0.1-20 GHz at 100 points a decade
+BONDS_PRINTED = (0.5e-9, 1.5e-9)        # bond wires of the K printed beside the rows, at tt
+
+
+def package(context):
+    """Calibration, S-parameters, noise and supply impedance through the package of benches/package.inc.
+
+    K and |Delta| at the calibrated code and codes 0 and 31; S21, S11 and NF
+    over 2-4 GHz at the calibrated code; the largest Q of any resonance in
+    the impedance that each supply domain sees. At tt also K at the
+    calibrated code with bond wires of 0.5 and 1.5 nH.
+    """
+    code, cycles = calibrate(context, dut="package")
+    networks = sparams(context, code, {"cal": code, "code0": 0, "code31": 31}, name="package", dut="package")
+    trimmed = meas.band_figures(meas.forward(networks["cal"], 2e9, 4e9))
+    stable = [meas.stability(networks[label]) for label in ("cal", "code0", "code31")]
+    freq, density = noise_run(context, code, name="package_noise", dut="package")
+    line = f".param code={check_code(code)} temp_run={run_temp(context, None)} lbond={BOND:g}"
+    run_deck(context, "supply", "supply", [line], outputs=[f"supply_{domain}.dat" for domain in DOMAINS], dut="package")
+    quality = {f"supply_q_{domain}": meas.supply_q(*meas.read_impedance(context.folder / f"supply_{domain}.dat",
+                                                                       points=SUPPLY_POINTS, f_stop=20e9))
+               for domain in DOMAINS}
+    figures = {
+        "code": code,
+        "settle_cycles": cycles,
+        "s21_min_db": trimmed["s21_min_db"],
+        "s11_max_db": trimmed["s11_max_db"],
+        "s21_3g_db": trimmed["s21_3g_db"],
+        "nf_max_db": meas.nf_max_db(freq, density),
+        "k_min": min(one["k_min"] for one in stable),
+        "delta_max": max(one["delta_max"] for one in stable),
+        **quality,
+        "supply_q_max": max(quality.values()),
+    }
+    if context.corner == "tt":
+        for bond in BONDS_PRINTED:
+            label = f"{bond * 1e10:.0f}"
+            network = sparams(context, code, {"cal": code}, name=f"package_bond{label}", dut="package", bond=bond)["cal"]
+            figures[f"k_min_bond_{label}"] = meas.stability(network)["k_min"]
+    return figures
+
+
+KICK_CODE = 31                          # most current and gain
+KICK_AT = 1e-9                          # the pulse's start in benches/kick.sp
+KICKS = [(group, rfin) for group in ("vssls", "vss2", "vssa") for rfin in ("short", "open")]
+
+
+def kick(context):
+    """Ring at RFOUT 50 ns after a 1 mA, 100 ps kick into each die ground group, RFIN shorted and open, in percent of its peak."""
+    records = [f"kick_{group}_{rfin}.dat" for group, rfin in KICKS]
+    line = f".param code={KICK_CODE} temp_run={run_temp(context, None)} lbond={BOND:g}"
+    run_deck(context, "kick", "kick", [line], outputs=records, dut="package")
+    figures = {"code": KICK_CODE}
+    for (group, rfin), record in zip(KICKS, records):
+        wave = waves.read_wrdata(context.folder / record, ["rfout"])
+        figures[f"ring_{group}_{rfin}_pct"] = 100 * waves.ring(wave["time"], wave["rfout"], KICK_AT)
+    figures["ring_pct"] = max(figures[f"ring_{group}_{rfin}_pct"] for group, rfin in KICKS)
+    return figures
+
+
+BENCHES = {"amp": amp, "drift": drift, "noise": noise, "biasloop": biasloop, "p1db": p1db, "package": package, "kick": kick}
 
 
 def main(name):

@@ -209,6 +209,67 @@ def stability(network, f_lo=0.1e9, f_hi=20e9):
     }
 
 
+# ---- supply impedance ------------------------------------------------------
+
+def read_impedance(path, points=None, f_stop=None):
+    """(frequency, complex Z) from an ngspice `wrdata FILE real(z) imag(z)` record of an AC run,
+    written under wr_singlescale: three fields a row, f, Re Z, Im Z."""
+    table = _table(path, 3, "impedance")
+    _count(Path(path), table[:, 0], points, f_stop)
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def _half_power(f, magnitude, peak, step):
+    """Frequency where |Z| first falls to |Z(peak)|/sqrt(2) walking from `peak` by `step` (+1 or -1),
+    linear between the two points around it; None where |Z| turns up or the sweep ends first."""
+    level = magnitude[peak] / np.sqrt(2)
+    i = peak
+    while 0 <= i + step < len(f):
+        j = i + step
+        if magnitude[j] <= level:
+            share = (magnitude[i] - level) / (magnitude[i] - magnitude[j])
+            return f[i] + share * (f[j] - f[i])
+        if magnitude[j] > magnitude[i]:
+            return None
+        i = j
+    return None
+
+
+def resonances(freq, z):
+    """[(f0, Q)] of the resonances of an impedance over its sweep, by rising frequency.
+
+    A resonance is a local maximum of |Z| inside the sweep at f0, with
+    Q = f0 / (f_hi - f_lo) between the points where |Z| has fallen to
+    |Z(f0)|/sqrt(2) on either side, or Q = f0 / (2 |f_side - f0|) from the
+    one side that falls so far before |Z| turns up again. A maximum that
+    falls by less than 3 dB on both sides is not counted.
+    """
+    f = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(z))
+    if f.shape != magnitude.shape or f.size < 3:
+        raise MeasurementError("an impedance needs one value a frequency, three at least")
+    if not np.all(np.isfinite(magnitude)) or np.any(np.diff(f) <= 0):
+        raise MeasurementError("impedance not finite, or frequencies that do not rise")
+    found = []
+    for i in range(1, len(f) - 1):
+        if not (magnitude[i] > magnitude[i - 1] and magnitude[i] >= magnitude[i + 1]):
+            continue
+        low, high = _half_power(f, magnitude, i, -1), _half_power(f, magnitude, i, +1)
+        if low is not None and high is not None:
+            q = f[i] / (high - low)
+        elif low is not None or high is not None:
+            q = f[i] / (2 * abs((low if low is not None else high) - f[i]))
+        else:
+            continue
+        found.append((float(f[i]), float(q)))
+    return found
+
+
+def supply_q(freq, z):
+    """Largest Q among the resonances of a supply impedance, 0 where it has none (see resonances)."""
+    return max((q for _, q in resonances(freq, z)), default=0.0)
+
+
 # ---- noise -----------------------------------------------------------------
 
 def noise_figure(freq, inoise_v2, rs=50.0, t0=290.0):

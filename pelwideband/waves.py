@@ -174,6 +174,26 @@ def supply_power_mw(record, start, stop):
     return float(1e3 * np.trapezoid(-record["power"][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def ring(time, values, kick, after=50e-9, window=5e-9, floor=1e-6):
+    """Ring left `after` a kick at time `kick`, as a share of the response's peak.
+
+    peak = max |v - v0| from the kick to kick + after, v0 the value at the
+    kick; the ring is max |v - v0| over the `window` that starts `after` the
+    kick. A record that ends before that window, starts after the kick, or
+    whose peak stays below `floor` (no kick reached it) raises.
+    """
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time[0] > kick or time[-1] < kick + after + window * (1 - 1e-6):
+        raise MeasurementError(f"the record spans {time[0]:.4g} to {time[-1]:.4g} s, not the kick at {kick:.4g} s "
+                               f"and {(after + window) * 1e9:.4g} ns after it")
+    swing = np.abs(values - sample(time, values, kick))
+    peak = np.max(swing[(time >= kick) & (time < kick + after)], initial=0.0)
+    late = np.max(swing[(time >= kick + after) & (time <= kick + after + window)], initial=0.0)
+    if not peak > floor:
+        raise MeasurementError(f"no response to the kick in the record: {peak:.3g} at most, {floor:.3g} the least")
+    return float(late / peak)
+
+
 def show(figures):
     """Print figures as the `name = value` lines that signoff reads."""
     for name, value in figures.items():
