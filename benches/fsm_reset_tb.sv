@@ -7,10 +7,10 @@
 // drive them. Reset is asserted with and without a running clock, and
 // released with idle inputs, with CMP and OVR still unknown, with OVR high,
 // on a clock edge and after a short pulse. While reset is released, every
-// output bit (code, swap, done) is sampled just after each rising edge and at
-// each falling edge; a bit at X or Z counts once for each sample.
+// output bit (code, swap, done, rail) is sampled just after each rising edge
+// and at each falling edge; a bit at X or Z counts once for each sample.
 //
-// Prints `samples = M` (samples taken, each of 7 bits) and `unknown_outputs = N`.
+// Prints `samples = M` (samples taken, each of 8 bits) and `unknown_outputs = N`.
 
 module fsm_reset_tb;
 
@@ -27,6 +27,7 @@ module fsm_reset_tb;
     logic [4:0] code;
     logic       swap;
     logic       done;
+    logic       rail;
 
     bit released = 1'b0;
     int samples = 0;
@@ -40,7 +41,8 @@ module fsm_reset_tb;
         .ovr_word (ovr_word),
         .code     (code),
         .swap     (swap),
-        .done     (done)
+        .done     (done),
+        .rail     (rail)
     );
 
     always #(PERIOD / 2) if (run_clock) clk = !clk;
@@ -49,16 +51,16 @@ module fsm_reset_tb;
     assign cmp = cmp_settled ? (code > 5'd13) : cmp_drive;
 
     task automatic sample(input string at);
-        logic [6:0] outputs;
+        logic [7:0] outputs;
         int         unknown;
-        outputs = {code, swap, done};
+        outputs = {code, swap, done, rail};
         unknown = 0;
-        for (int i = 0; i < 7; i++)
+        for (int i = 0; i < 8; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown++;
         samples++;
         if (unknown > 0) begin
             unknown_outputs += unknown;
-            $display("UNKNOWN at %t (%s): code %b, swap %b, done %b", $realtime, at, code, swap, done);
+            $display("UNKNOWN at %t (%s): code %b, swap %b, done %b, rail %b", $realtime, at, code, swap, done, rail);
         end
     endtask
 

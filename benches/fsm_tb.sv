@@ -12,7 +12,9 @@
 //
 // Every expected figure is worked out here from that model: a binary search
 // over a monotonic reading ends on the number of codes 1..31 that read low,
-// and the result is the mean of the passes rounded half up.
+// and the result is the mean of the passes rounded half up. RAIL is expected
+// high with DONE when either pass ends at 0 or 31. A comparator stuck at one
+// level replaces the model in some cases.
 //
 // Prints one line per failed check, then `checks = M` and `failures = N`.
 
@@ -35,9 +37,12 @@ module fsm_tb;
     logic [4:0] code;
     logic       swap;
     logic       done;
+    logic       rail;
 
     real target = 1.0;   // gm R that the divider asks for, in units of gm R at I = I0
     real offset = 0.0;   // comparator and replica offset referred to gm R, same units
+    bit  stuck       = 1'b0;  // CMP held at stuck_level in place of the model
+    bit  stuck_level = 1'b0;
 
     int checks   = 0;
     int failures = 0;
@@ -50,7 +55,8 @@ module fsm_tb;
         .ovr_word (ovr_word),
         .code     (code),
         .swap     (swap),
-        .done     (done)
+        .done     (done),
+        .rail     (rail)
     );
 
     always #(PERIOD / 2) clk = !clk;
@@ -62,26 +68,32 @@ module fsm_tb;
     endfunction
 
     // CMP = 1: the comparator sees the replica above the divider's ratio.
-    assign #(SETTLE) cmp = ((swap ? -1.0 : 1.0) * (gain(real'(code)) - target) + offset) > 0.0;
+    assign #(SETTLE) cmp = stuck ? stuck_level
+                                 : ((swap ? -1.0 : 1.0) * (gain(real'(code)) - target) + offset) > 0.0;
 
     // ---- reference -----------------------------------------------------------
 
     // Pass A, divider straight: a code reads low where gm R + offset stays at
-    // or below the target.
+    // or below the target, or everywhere while CMP is stuck low.
     function automatic int pass_a_reference();
         int count = 0;
         for (int c = 1; c <= 31; c++)
-            if (gain(real'(c)) + offset <= target) count++;
+            if (stuck ? !stuck_level : gain(real'(c)) + offset <= target) count++;
         return count;
     endfunction
 
     // Pass B, divider reversed: a code reads low where the reversed error,
-    // target - gm R, plus the same offset is above zero.
+    // target - gm R, plus the same offset is above zero, or everywhere while
+    // CMP is stuck high (the FSM inverts it in pass B).
     function automatic int pass_b_reference();
         int count = 0;
         for (int c = 1; c <= 31; c++)
-            if (target - gain(real'(c)) + offset > 0.0) count++;
+            if (stuck ? stuck_level : target - gain(real'(c)) + offset > 0.0) count++;
         return count;
+    endfunction
+
+    function automatic bit rail_reference(input int a, input int b);
+        return a == 0 || a == 31 || b == 0 || b == 31;
     endfunction
 
     function automatic int rounded_mean(input int a, input int b);
@@ -94,12 +106,13 @@ module fsm_tb;
         checks++;
         if (!pass) begin
             failures++;
-            $display("FAIL at %t: %s: %s (code %0d, swap %b, done %b)", $realtime, name, detail, code, swap, done);
+            $display("FAIL at %t: %s: %s (code %0d, swap %b, done %b, rail %b)", $realtime, name, detail, code, swap, done, rail);
         end
     endtask
 
+    // RAIL is low wherever DONE is expected low: in reset, under OVR and in a search.
     function automatic bit outputs_are(input int want_code, input bit want_swap, input bit want_done);
-        return code === want_code[4:0] && swap === want_swap && done === want_done;
+        return code === want_code[4:0] && swap === want_swap && done === want_done && (want_done || rail === 1'b0);
     endfunction
 
     task automatic step(input int count = 1);
@@ -110,8 +123,14 @@ module fsm_tb;
     // The model's target as the (real) code at which gm R meets it; the offset
     // in units of gm R at I = I0.
     task automatic set_loop(input real at_code, input real error);
+        stuck  = 1'b0;
         target = gain(at_code);
         offset = error;
+    endtask
+
+    task automatic set_stuck(input bit level);
+        stuck       = 1'b1;
+        stuck_level = level;
     endtask
 
     // Reset asserted between edges: the outputs take the reset values at once
@@ -133,14 +152,17 @@ module fsm_tb;
     // One search, from the edge before its first edge (`lead` edges of the
     // synchroniser first, where the outputs do not matter but done stays low).
     // Pass A is the code shown as swap rises, pass B the last code shown with
-    // swap high; done must rise on exactly the 26th edge of the search.
+    // swap high; done must rise on exactly the 26th edge of the search, and
+    // rail with it, low on every edge before.
     task automatic run_search(input string name, input int lead = 0);
         int  ref_a, ref_b, ref_code;
         int  seen_a, seen_b, done_edge, final_code;
-        bit  swapped, unswapped, done_fell;
+        bit  swapped, unswapped, done_fell, rail_early, ref_rail;
         ref_a      = pass_a_reference();
         ref_b      = pass_b_reference();
         ref_code   = rounded_mean(ref_a, ref_b);
+        ref_rail   = rail_reference(ref_a, ref_b);
+        rail_early = 1'b0;
         seen_a     = -1;
         seen_b     = -1;
         done_edge  = -1;
@@ -151,6 +173,7 @@ module fsm_tb;
         for (int e = 1; e <= lead + DONE_EDGES; e++) begin
             step();
             if (done !== 1'b0 && done_edge < 0) done_edge = e;
+            if (e < lead + DONE_EDGES && rail !== 1'b0) rail_early = 1'b1;
             if (e > lead) begin
                 if (!swapped && swap === 1'b1) begin
                     swapped = 1'b1;
@@ -170,13 +193,16 @@ module fsm_tb;
         check({name, ": result"}, code === ref_code[4:0] && swap === 1'b0,
               $sformatf("final code %0d swap %b, expected %0d (mean of %0d and %0d, half up) and swap 0",
                         code, swap, ref_code, ref_a, ref_b));
+        check({name, ": rail low in the search"}, !rail_early, "rail low on every edge before done");
+        check({name, ": rail"}, rail === ref_rail,
+              $sformatf("rail %b with done, expected %b (passes %0d and %0d)", rail, ref_rail, ref_a, ref_b));
         // The loop drifts after done (a temperature step): the code must hold.
         target = gain(ref_code < 16 ? 31.0 : 0.0);
         for (int e = 1; e <= HOLD_EDGES; e++) begin
             step();
-            if (done !== 1'b1 || code !== final_code[4:0] || swap !== 1'b0) done_fell = 1'b1;
+            if (done !== 1'b1 || code !== final_code[4:0] || swap !== 1'b0 || rail !== ref_rail) done_fell = 1'b1;
         end
-        check({name, ": held"}, !done_fell, "code, swap 0 and done held after done while CMP moves");
+        check({name, ": held"}, !done_fell, "code, swap 0, done and rail held after done while CMP moves");
     endtask
 
     task automatic expect_override(input string name, input logic [5:0] word, input int edges, input int settle);
@@ -270,7 +296,8 @@ module fsm_tb;
 
         reset_pulse("clip at 31");
         set_loop(36.0, 0.0);
-        check("case: clip at 31", target > gain(31.0), "the target lies above code 31");
+        check("case: clip at 31", target > gain(31.0) && pass_a_reference() == 31 && pass_b_reference() == 31,
+              "the target lies above code 31, both passes end at 31");
         release_reset();
         run_search("clip, target above code 31");
 
@@ -287,6 +314,20 @@ module fsm_tb;
               "pass A clips at 31, pass B does not");
         release_reset();
         run_search("clip 30.4, offset -0.04 (pass A at 31)");
+
+        reset_pulse("clip pass B at 0");
+        set_loop(0.8, -0.05);
+        check("case: clip pass B at 0", pass_b_reference() == 0 && pass_a_reference() > 0,
+              "pass B clips at 0, pass A does not");
+        release_reset();
+        run_search("clip 0.8, offset -0.05 (pass B at 0)");
+
+        reset_pulse("clip pass B at 31");
+        set_loop(30.4, 0.04);
+        check("case: clip pass B at 31", pass_b_reference() == 31 && pass_a_reference() < 31,
+              "pass B clips at 31, pass A does not");
+        release_reset();
+        run_search("clip 30.4, offset +0.04 (pass B at 31)");
 
         // OVR entered after done and left: outputs follow the word, done low,
         // a new word is followed, and the search restarts on the fall.
@@ -377,6 +418,37 @@ module fsm_tb;
         set_loop(14.1, -0.03);
         release_reset();
         run_search("after reset in pass B, 14.1 offset -0.03");
+
+        // Rail: a comparator stuck low, then stuck high, through whole searches;
+        // the flag then cleared by reset, by OVR and in the search that follows.
+        reset_pulse("before CMP stuck low");
+        set_stuck(1'b0);
+        check("case: CMP stuck low", pass_a_reference() == 31 && pass_b_reference() == 0 &&
+              rounded_mean(pass_a_reference(), pass_b_reference()) == 16 &&
+              rail_reference(pass_a_reference(), pass_b_reference()),
+              "passes 31 and 0, a mid-range mean of 16, rail expected");
+        release_reset();
+        run_search("CMP held low");
+        check("CMP held low: rail set", rail === 1'b1 && done === 1'b1 && code === 5'd16, "rail and done high at code 16");
+
+        reset_pulse("rail cleared by reset");
+        set_stuck(1'b1);
+        check("case: CMP stuck high", pass_a_reference() == 0 && pass_b_reference() == 31 &&
+              rail_reference(pass_a_reference(), pass_b_reference()), "passes 0 and 31, rail expected");
+        release_reset();
+        run_search("CMP held high");
+        check("CMP held high: rail set", rail === 1'b1 && done === 1'b1 && code === 5'd16, "rail and done high at code 16");
+
+        @(negedge clk);
+        ovr_word = 6'b0_01110;
+        ovr      = 1'b1;
+        expect_override("rail cleared by OVR", 6'b0_01110, 6, OVR_EDGES);
+        set_loop(14.6, 0.01);
+        check("case: mid-range after the rail", !rail_reference(pass_a_reference(), pass_b_reference()),
+              "neither pass at 0 or 31");
+        @(negedge clk);
+        ovr = 1'b0;
+        run_search("restart after the rail, 14.6 offset +0.01", SYNC_EDGES);
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

@@ -38,7 +38,7 @@ Row4  ow4s ow4 1k
 Row5  ow5s ow5 1k
 
 * trim search
-Xfsm  clk rstn cmp ovr ow5 ow4 ow3 ow2 ow1 ow0 code4 code3 code2 code1 code0 swap done vdd 0 sar_fsm_io
+Xfsm  clk rstn cmp ovr ow5 ow4 ow3 ow2 ow1 ow0 code4 code3 code2 code1 code0 swap done rail vdd 0 sar_fsm_io
 
 * the IP between 50-ohm ports
 Vrf   rfs  0   SIN(0 {tone} {ftone} {tdelay})

@@ -19,8 +19,8 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(FSM_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(FSM_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# About 30 registers and 70 gates: a 67 um core holds them with two straps
-# of each power layer. The 5 um margin keeps the pins on met2/met3 clear of
+# About 33 registers and 110 gates: a 72 um core holds them with two or
+# three straps of each power layer. The 5 um margin keeps the pins on met2/met3 clear of
 # the strap vias at the core's edge.
 export CORE_UTILIZATION = 30
 export CORE_MARGIN      = 5

@@ -11,7 +11,8 @@ module sar_fsm (
     input  logic [5:0] ovr_word,
     output logic [4:0] code,
     output logic       swap,
-    output logic       done
+    output logic       done,
+    output logic       rail
 );
 
     localparam logic [4:0] RESET_CODE = 5'd12;
@@ -27,16 +28,23 @@ module sar_fsm (
     logic       second_cycle;
     logic [4:0] trial_bit;
     logic [4:0] code_a;
+    logic       railed;
 
     logic       gain_high;
     logic [4:0] decided;
     logic [5:0] sum;
+    logic       at_end;
 
     // Decision
     // The inputs of the comparator are swapped in pass B, so cmp reads inverted.
     assign gain_high = cmp ^ pass_b;
     assign decided   = gain_high ? (code & ~trial_bit) : code;
     assign sum       = {1'b0, code_a} + {1'b0, code} + 6'd1;
+
+    // End of range
+    // A stuck CMP ends the passes at opposite ends and their mean mid-range,
+    // so each pass is flagged on its own; code holds pass B's result here.
+    assign at_end    = code_a == 5'd0 || code_a == 5'd31 || code == 5'd0 || code == 5'd31;
 
     // Override synchroniser and word register
     always_ff @(posedge clk or negedge rst_n) begin
@@ -62,6 +70,8 @@ module sar_fsm (
             code         <= RESET_CODE;
             swap         <= 1'b0;
             done         <= 1'b0;
+            railed       <= 1'b0;
+            rail         <= 1'b0;
         end else if (ovr_sync) begin
             // Search held at its start, outputs from the override word.
             // An override asserted through reset reaches the outputs on the
@@ -75,6 +85,8 @@ module sar_fsm (
             code         <= ovr_word_q[4:0];
             swap         <= ovr_word_q[5];
             done         <= 1'b0;
+            railed       <= 1'b0;
+            rail         <= 1'b0;
         end else begin
             case (state)
                 SETTLE: begin
@@ -108,13 +120,15 @@ module sar_fsm (
                 end
 
                 AVERAGE: begin
-                    code  <= sum[5:1];
-                    swap  <= 1'b0;
-                    state <= FINISHED;
+                    code   <= sum[5:1];
+                    swap   <= 1'b0;
+                    railed <= at_end;
+                    state  <= FINISHED;
                 end
 
                 FINISHED: begin
                     done <= 1'b1;
+                    rail <= railed;
                 end
 
                 default: begin

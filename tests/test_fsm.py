@@ -25,7 +25,7 @@ PASS_B = 3.5e-6
 FINAL = 4.9e-6
 MAX_CYCLES = 26
 CODE_NODES = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
-NODES = CODE_NODES + ["v(swap)", "v(done)", "v(vdd)"]
+NODES = CODE_NODES + ["v(swap)", "v(done)", "v(rail)", "v(vdd)"]
 
 # name, target (LSB), comparator offset (LSB)
 LOOPS = [
@@ -38,6 +38,9 @@ LOOPS = [
 # override held across reset: swap 1 and code 6, asymmetric so that a
 # reversed bit order shows
 OVERRIDE_WORD = 0b100110
+
+# a target above the DAC's range: both passes end at 31, and RAIL rises with DONE
+RAIL_TARGET = 40.0
 
 
 # ---- reference search -------------------------------------------------------
@@ -175,6 +178,7 @@ def loops(built, tmp_path_factory):
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {name: pool.submit(run_loop, base / name, target=target, offset=offset) for name, target, offset in LOOPS}
         jobs["override"] = pool.submit(run_loop, base / "override", override=1, word=OVERRIDE_WORD)
+        jobs["rail"] = pool.submit(run_loop, base / "rail", target=RAIL_TARGET)
         return {name: (base / name, *job.result()) for name, job in jobs.items()}
 
 
@@ -222,6 +226,7 @@ def test_loop_in_ngspice(loops, name, target, offset):
     assert abs(code - target) <= 1.0, f"code {code} for target {target}"
     assert level(waves, "v(done)", FINAL) == 1
     assert level(waves, "v(swap)", FINAL) == 0
+    assert peak(waves, "v(rail)", 1.2e-6, FINAL) < 0.1 * np.max(waves["v(vdd)"]), "rail high in a mid-range search"
 
 
 def test_override_in_ngspice(loops):
@@ -232,6 +237,20 @@ def test_override_in_ngspice(loops):
         assert code_at(waves, time) == OVERRIDE_WORD & 31
         assert level(waves, "v(swap)", time) == OVERRIDE_WORD >> 5
         assert level(waves, "v(done)", time) == 0
+        assert level(waves, "v(rail)", time) == 0
+
+
+def test_rail_in_ngspice(loops):
+    waves = finished_run(loops, "rail")
+    assert search(RAIL_TARGET) == 31
+    done_time = rise_time(waves, "v(done)", RELEASE)
+    rail_time = rise_time(waves, "v(rail)", RELEASE)
+    assert done_time is not None and rail_time is not None, "done or rail never rose"
+    assert abs(rail_time - done_time) < 1e-9, f"rail rose {1e9 * (rail_time - done_time):.2f} ns after done"
+    assert peak(waves, "v(rail)", 1.2e-6, done_time - 1e-9) < 0.1 * np.max(waves["v(vdd)"]), "rail high before done"
+    assert code_at(waves, FINAL) == 31
+    assert level(waves, "v(rail)", FINAL) == 1
+    assert level(waves, "v(done)", FINAL) == 1
 
 
 def test_offset_cancelled_by_the_passes():
@@ -251,6 +270,7 @@ def synthetic(path, code_bits=(0, 1, 1, 0, 1), done_at=4.55e-6, columns=None):
         data[node] = np.where(t > 3e-6, 1.8 * bit, 0.0)
     data["v(swap)"] = np.zeros_like(t)
     data["v(done)"] = np.clip((t - done_at) / 1e-9 + 0.5, 0, 1) * 1.8
+    data["v(rail)"] = np.zeros_like(t)
     data["v(vdd)"] = vdd
     names = columns or list(data)
     lines = [" ".join(names)] + [" ".join(f"{data[n][i]:.9e}" for n in names) for i in range(t.size)]
@@ -283,7 +303,7 @@ def test_reader_rejects_midrail_and_missing_edge(tmp_path):
 
 
 def test_reader_rejects_missing_and_garbled(tmp_path):
-    names = ["time"] + NODES[:-2] + ["v(vdd)"]
+    names = ["time"] + [node for node in NODES if node != "v(done)"]
     synthetic(tmp_path / "missing.dat", columns=names)
     with pytest.raises(ValueError):
         read_waveforms(tmp_path / "missing.dat")

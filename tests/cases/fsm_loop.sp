@@ -47,7 +47,7 @@ row0  ow0_src ow0 50
 
 * search
 xfsm clk rstn cmp ovr ow5 ow4 ow3 ow2 ow1 ow0
-+ code4 code3 code2 code1 code0 swap done vdd 0 sar_fsm_io
++ code4 code3 code2 code1 code0 swap done rail vdd 0 sar_fsm_io
 
 * loads of the code lines
 xcl4 code4 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
@@ -57,6 +57,7 @@ xcl1 code1 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcl0 code0 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcls swap  0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcld done  0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xclr rail  0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * gain model and comparator
 bgain gain 0 v = (16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)) / {vdd}
@@ -65,11 +66,11 @@ xbcmp cmp_raw 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(code4) v(code3) v(code2) v(code1) v(code0) v(swap) v(done) v(gain) v(vdd)
+save v(code4) v(code3) v(code2) v(code1) v(code0) v(swap) v(done) v(rail) v(gain) v(vdd)
 tran 0.5n 5u
 set wr_singlescale
 set wr_vecnames
-wrdata fsm_loop.dat v(code4) v(code3) v(code2) v(code1) v(code0) v(swap) v(done) v(gain) v(vdd)
+wrdata fsm_loop.dat v(code4) v(code3) v(code2) v(code1) v(code0) v(swap) v(done) v(rail) v(gain) v(vdd)
 .endc
 
 .end

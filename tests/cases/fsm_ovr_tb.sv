@@ -15,6 +15,7 @@ module fsm_ovr_tb;
     logic [4:0] code;
     logic       swap;
     logic       done;
+    logic       rail;
 
     real target = 12.4;
     real offset = 0.0;
@@ -31,7 +32,8 @@ module fsm_ovr_tb;
         .ovr_word (ovr_word),
         .code     (code),
         .swap     (swap),
-        .done     (done)
+        .done     (done),
+        .rail     (rail)
     );
 
     // Gain model
@@ -45,9 +47,9 @@ module fsm_ovr_tb;
 
     // No unknown output after release
     always @(negedge clk) begin
-        if (released && (^{code, swap, done} === 1'bx)) begin
+        if (released && (^{code, swap, done, rail} === 1'bx)) begin
             unknown_outputs++;
-            $display("%0t: unknown output code=%b swap=%b done=%b", $time, code, swap, done);
+            $display("%0t: unknown output code=%b swap=%b done=%b rail=%b", $time, code, swap, done, rail);
         end
     end
 
@@ -63,10 +65,17 @@ module fsm_ovr_tb;
         return (search(threshold - error) + search(threshold + error) + 1) >> 1;
     endfunction
 
+    function automatic bit expected_rail(input real threshold, input real error);
+        int a, b;
+        a = search(threshold - error);
+        b = search(threshold + error);
+        return a == 0 || a == 31 || b == 0 || b == 31;
+    endfunction
+
     task automatic check(input string name, input logic condition);
         if (condition !== 1'b1) begin
             failures++;
-            $display("%0t: FAIL %s (code=%0d swap=%b done=%b)", $time, name, code, swap, done);
+            $display("%0t: FAIL %s (code=%0d swap=%b done=%b rail=%b)", $time, name, code, swap, done, rail);
         end
     endtask
 
@@ -84,15 +93,17 @@ module fsm_ovr_tb;
         pass_a = search(threshold - error);
         for (int edge_count = 1; edge_count <= 26; edge_count++) begin
             cycles(1);
-            if (edge_count < 26) check({name, ": done low before the end"}, done == 1'b0);
+            if (edge_count < 26) check({name, ": done and rail low before the end"}, done == 1'b0 && rail == 1'b0);
             if (edge_count == 2) check({name, ": first trial"}, code == 5'd16 && swap == 1'b0);
             if (edge_count == 12) check({name, ": pass A held across the swap"}, code == pass_a && swap == 1'b1);
             if (edge_count == 24) check({name, ": pass B swapped"}, swap == 1'b1);
         end
         check({name, ": done on the 26th edge"}, done == 1'b1);
         check({name, ": final code"}, code == expected_code(threshold, error) && swap == 1'b0);
+        check({name, ": rail"}, rail == expected_rail(threshold, error));
         cycles(5);
-        check({name, ": done held"}, done == 1'b1 && code == expected_code(threshold, error));
+        check({name, ": done held"}, done == 1'b1 && code == expected_code(threshold, error) &&
+              rail == expected_rail(threshold, error));
     endtask
 
     task automatic reset_between_edges();
@@ -173,7 +184,7 @@ module fsm_ovr_tb;
         ovr_word = 6'b1_00000;
         ovr = 1'b1;
         cycles(3);
-        check("override after done: done cleared", code == 5'd0 && swap == 1'b1 && done == 1'b0);
+        check("override after done: done cleared", code == 5'd0 && swap == 1'b1 && done == 1'b0 && rail == 1'b0);
         ovr = 1'b0;
         cycles(2);
         run_search("after override after done", 25.2, -0.6);
