@@ -6,7 +6,7 @@ powerup: power-up calibration of the whole IP, for the command benches
 * and biasloop, which then hold the code it finds. The supply ramps in 1 us,
 * reset releases at 2 us and DONE rises by 4.6 us; the bench reads CODE at
 * 5.1 us and counts the cycles to DONE from the record powerup_T.dat, T the
-* run's temperature in C. No tone, no override.
+* run's temperature in C, which also holds RAIL. No tone, no override.
 *
 * Written by the bench into the run folder:
 *   preamble.inc  four .include lines: the corner's models ($SIGNOFF_HEADER),
@@ -33,6 +33,6 @@ powerup: power-up calibration of the whole IP, for the command benches
 run
 set wr_singlescale
 set wr_vecnames
-wrdata powerup_{$&temp_run}.dat v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata powerup_{$&temp_run}.dat v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(rail)
 .endc
 .end

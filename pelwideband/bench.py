@@ -17,6 +17,7 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 SWEEP_POINTS = 400                      # 0.1-20 GHz, 50 MHz apart, as benches/sparams.sp sweeps
 RESET_CODE = 12
 DONE_BY = 5.1e-6                        # code read-back time of benches/powerup.sp
+POWERUP_LINES = ["done", *waves.BITS, "rail"]   # the record of benches/powerup.sp, in its order
 
 
 # ---- run context -----------------------------------------------------------
@@ -94,7 +95,7 @@ def calibrate(context, temp=None):
     context.folder.mkdir(parents=True, exist_ok=True)
     (context.folder / "fixture.inc").write_text(rig(context.folder))
     run_deck(context, "powerup", f"powerup_{celsius}", [f".param temp_run={celsius}"], outputs=[f"powerup_{celsius}.dat"])
-    record = waves.read_wrdata(context.folder / f"powerup_{celsius}.dat", ["done", *waves.BITS])
+    record = waves.read_wrdata(context.folder / f"powerup_{celsius}.dat", POWERUP_LINES)
     cycles, _ = waves.settle(record, context.vdd)
     return waves.code_at(record, DONE_BY, context.vdd), cycles
 
