@@ -5,8 +5,8 @@ powerup: power-up calibration of the whole IP, for the command benches
 * Run by pelwideband.bench.calibrate for the benches amp, noise, p1db, drift,
 * biasloop and package, which then hold the code it finds. The supply ramps
 * in 1 us, reset releases at 2 us and DONE rises by 4.6 us; the bench reads
-* CODE at 5.1 us and counts the cycles to DONE from the record the run names.
-* No tone, no override.
+* CODE at 5.1 us and counts the cycles to DONE from the record the run names,
+* which also holds RAIL. No tone, no override.
 *
 * Written by the bench into the run folder:
 *   preamble.inc  five .include lines: the corner's models ($SIGNOFF_HEADER),
@@ -36,6 +36,6 @@ powerup: power-up calibration of the whole IP, for the command benches
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {$record}.dat v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata {$record}.dat v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(rail)
 .endc
 .end

@@ -19,6 +19,7 @@ RESET_CODE = 12
 DUTS = ("die", "package")               # benches/die.inc: pins on the board's nets; benches/package.inc: through bond wires
 DONE_BY = 5.1e-6                        # code read-back time of benches/powerup.sp
 BOND = 1e-9                             # bond wire of benches/package.inc
+POWERUP_LINES = ["done", *waves.BITS, "rail"]   # the record of benches/powerup.sp, in its order
 
 
 # ---- run context -----------------------------------------------------------
@@ -104,7 +105,7 @@ def calibrate(context, temp=None, dut="die"):
     (context.folder / "fixture.inc").write_text(rig(context.folder))
     name = f"powerup_{celsius}" if dut == "die" else f"powerup_{dut}_{celsius}"
     run_deck(context, "powerup", name, [f".param temp_run={celsius} lbond={BOND:g}", ".control", f"set record = {name}", ".endc"], outputs=[f"{name}.dat"], dut=dut)
-    record = waves.read_wrdata(context.folder / f"{name}.dat", ["done", *waves.BITS])
+    record = waves.read_wrdata(context.folder / f"{name}.dat", POWERUP_LINES)
     cycles, _ = waves.settle(record, context.vdd)
     return waves.code_at(record, DONE_BY, context.vdd), cycles
 
