@@ -141,15 +141,23 @@ def grid_runs(context, top):
 # ---- the analog top's own values -------------------------------------------
 
 def top_values(path=bench.ROOT / "blocks/pelwideband.spice"):
-    """{lg, ls, lpk, ld: henry, cw: {net: farad}, mim: (w, l)} read from the analog top's netlist."""
-    text = Path(path).read_text()
+    """{lg, ls, lpk, ld: henry, cw: {net: farad}, mim: (w, l)} read from the analog top's netlist.
+
+    An inductor is L=...n, or L={name} with the default of that parameter on
+    the .subckt line (the die bench's value). cw holds the wire loads CW* and
+    the MIM plates' substrate capacitances CP* to any of the die's grounds.
+    """
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    defaults = re.search(r"(?im)^\.subckt\s+pelwideband\b(.*)$", text)
+    defaults = dict(re.findall(rf"(\w+)=({spice.NUMBER})n\b", defaults[1])) if defaults else {}
     found = {"cw": {}}
     for name in ("lg", "ls", "lpk", "ld"):
-        match = re.search(rf"(?im)^X{name}\s+\S+\s+\S+\s+ind_q8\s+L=({spice.NUMBER})n\b", text)
-        if not match:
-            raise MeasurementError(f"{path}: no inductor X{name.upper()} with L=...n")
-        found[name] = float(match[1]) * 1e-9
-    for match in re.finditer(rf"(?im)^CW\w*\s+(\S+)\s+VSS\s+({spice.NUMBER})f\b", text):
+        match = re.search(rf"(?im)^X{name}\s+\S+\s+\S+\s+ind_q8\s+L=(?:({spice.NUMBER})n|\{{(\w+)\}})(?=\s|$)", text)
+        value = match and (match[1] or defaults.get(match[2].lower() if match[2] else None))
+        if not value:
+            raise MeasurementError(f"{path}: no inductor X{name.upper()} with L=...n or a parameter's default in nH")
+        found[name] = float(value) * 1e-9
+    for match in re.finditer(rf"(?im)^C[WP]\w*\s+(\S+)\s+VSS\w*\s+({spice.NUMBER})f\b", text):
         net = match[1].lower()
         found["cw"][net] = found["cw"].get(net, 0.0) + float(match[2]) * 1e-15
     sizes = {re.search(r"(?i)\bw=(\S+)\s+l=(\S+)", line)[0].lower()

@@ -200,7 +200,21 @@ def test_top_values_of_the_analog_top():
     top = modelbench.top_values()
     assert (top["lg"], top["ls"], top["lpk"], top["ld"]) == pytest.approx((2.5e-9, 0.5e-9, 4e-9, 1e-9))
     assert top["cw"]["g1"] == pytest.approx(15e-15)
+    assert top["cw"]["g2"] == pytest.approx(8e-15 + 55e-15)
     assert top["mim"] == "w=55 l=55"
+
+
+def test_top_values_take_a_parameter_default(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(".subckt pelwideband A B\n+ lg=2.5n ls=0.5n\nXLG A1 G1 ind_q8 L={lg}\nXLS S1 VSSLS ind_q8 L={ls}\n"
+                    "XLPK PK1 VDD1 ind_q8 L=4n\nXLD D2 VDD2 ind_q8 L=1n\nCWG1 G1 VSSA 15f\nCPX G1 VSSA 5f\n"
+                    "XCB A1 RFIN sky130_fd_pr__cap_mim_m3_1 w=55 l=55\n.ends\n")
+    top = modelbench.top_values(path)
+    assert (top["lg"], top["ls"]) == pytest.approx((2.5e-9, 0.5e-9))
+    assert top["cw"]["g1"] == pytest.approx(20e-15)
+    path.write_text(path.read_text().replace("lg=2.5n ", ""))
+    with pytest.raises(MeasurementError):
+        modelbench.top_values(path)
 
 
 def test_top_values_fail_without_an_inductor(tmp_path):
