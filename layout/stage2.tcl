@@ -202,6 +202,13 @@ pin VC2 4 metal1 [expr {$vr-1.0}] [expr {$y3+3.0}] $vr [expr {$y3+$wf+1.20}]
 pin VDD 5 metal2 $vdl [expr {$yrd+$hrd+0.1}] $vdh [expr {$yrd+$hrd+0.8}]
 pin VSS 6 metal3 [expr {$xr+0.3}] [expr {$y2+0.45}] [expr {$xr+3.8}] [expr {$hm2-0.10}]
 
+# ---- substrate marker over the whole cell ------------------------------------
+# Stage 2's ground is a pin group of its own in the top (VSS2), and a shared
+# substrate would join it to the others at LVS.
+select top cell
+box grow c 1um
+paint isosub
+
 select top cell
 writeall force
 gds write stage2.gds
