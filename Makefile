@@ -34,12 +34,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
 	test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "$< wrote no $@"; exit 1; }
 
 # extracted: each drawn leaf extracted by signoff (capacitance only), its parallel
-# fingers merged into one device, build/merged/LEAF.spice (about 1 min)
+# fingers merged into as many devices as its schematic has there, build/merged/LEAF.spice (about 1 min)
 extracted: $(LAYOUTS:%=$(BUILD)/merged/%.spice)
 
-$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds pelwideband/merge.py
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds blocks/%.spice pelwideband/merge.py
 	signoff extract signoff/$*.toml $* >$(BUILD)/layout/$*.extract.log 2>&1 || { tail -20 $(BUILD)/layout/$*.extract.log; exit 1; }
-	$(PYTHON) -m pelwideband.merge $(BUILD)/extracted/$*.spice $@
+	$(PYTHON) -m pelwideband.merge $(BUILD)/extracted/$*.spice blocks/$*.spice $@
 
 # test: measurement and logic tests with pytest (about 2 min)
 test: setup rtl

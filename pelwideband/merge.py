@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
-# merge.py  parallel MOS fingers of an extracted leaf as one device
+# merge.py  parallel MOS fingers of an extracted leaf, split as its schematic
 # ----------------------------------------------------------------------------
+import math
 import re
 import sys
 from pathlib import Path
@@ -9,6 +10,8 @@ from .meas import MeasurementError
 
 GEOMETRY = ("ad", "pd", "as", "ps", "w", "l")
 PARAMETER = re.compile(r"^([a-z]+)=([-+0-9.eE]+)$")
+SCHEMATIC_KEYS = {"w", "l", "nf", "ad", "as", "pd", "ps", "m", "mult", "sa", "sb", "sd", "nrd", "nrs"}
+WIDTH_TOLERANCE = 1e-3                  # relative, between a drawn finger and the schematic's W/nf
 
 
 def _mos(words):
@@ -27,18 +30,110 @@ def _mos(words):
     return {"name": words[0], "nets": words[1:5], "model": words[5], "params": params}
 
 
-def merge_fingers(text):
-    """An extracted netlist with every group of parallel, equal MOS fingers written as one device.
+def _subckt(text, what):
+    """Name of the one subcircuit of a netlist; none, two, or no .ends raise."""
+    names = re.findall(r"(?im)^\.subckt\s+(\S+)", text)
+    if len(names) != 1 or not re.search(r"(?im)^\.ends\b", text):
+        raise MeasurementError(f"{what}: {len(names)} subcircuits, not one whole subcircuit")
+    return names[0].lower()
+
+
+def _position(gate, bulk, model, length, drain, source):
+    """What parallel fingers share, nets and model in lower case: the extraction keeps the schematic's net names."""
+    return (gate.lower(), bulk.lower(), model.lower(), round(length, 6), frozenset((drain.lower(), source.lower())))
+
+
+def schematic_split(text):
+    """{position: [(finger W, [(name, nf), ...])]} of the MOS devices of a hand-written leaf.
+
+    A position is gate, bulk, model, L and the two channel nets; the devices
+    that share one and have the same finger width W/nf are listed in the
+    schematic's order. Comments after ';' and continuation lines are read; a
+    MOS line without W and L, with m, or with a value that is not a plain
+    number raises, as does a leaf with no MOS device.
+    """
+    lines = []
+    for raw in text.split("\n"):
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    split = {}
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "xX" or "fet_" not in words[5]:
+            continue
+        params = {}
+        for word in words[6:]:
+            match = PARAMETER.match(word.lower())
+            if not match or match[1] not in SCHEMATIC_KEYS:
+                raise MeasurementError(f"schematic {words[0]}: unreadable parameter {word!r}")
+            params[match[1]] = float(match[2])
+        if "w" not in params or "l" not in params or params.get("m", 1) != 1 or params.get("mult", 1) != 1:
+            raise MeasurementError(f"schematic {words[0]}: W and L needed, and no multiplier")
+        nf = params.get("nf", 1.0)
+        if not nf.is_integer() or nf < 1 or params["w"] <= 0:
+            raise MeasurementError(f"schematic {words[0]}: nf {nf:g}, W {params['w']:g}")
+        drain, gate, source, bulk = words[1:5]
+        widths = split.setdefault(_position(gate, bulk, words[5], params["l"], drain, source), [])
+        finger = params["w"] / nf
+        entry = next((item for item in widths if math.isclose(item[0], finger, rel_tol=WIDTH_TOLERANCE)), None)
+        if entry is None:
+            entry = (finger, [])
+            widths.append(entry)
+        entry[1].append((words[0], int(nf)))
+    if not split:
+        raise MeasurementError("schematic holds no MOS device")
+    return split
+
+
+def _devices(position, finger, split):
+    """The schematic's devices [(name, nf)] at a position and finger width, or None."""
+    for width, devices in split.get(position, []):
+        if math.isclose(width, finger, rel_tol=WIDTH_TOLERANCE):
+            return devices
+    return None
+
+
+def _line(fingers):
+    """One device line for parallel fingers: W summed, nf the count, junctions summed on their nets."""
+    first = fingers[0]
+    drain, gate, source, bulk = first["nets"]
+    area, perimeter = {}, {}
+    for finger in fingers:
+        d, _, s, _ = finger["nets"]
+        p = finger["params"]
+        for net, a, pe in ((d, p["ad"], p["pd"]), (s, p["as"], p["ps"])):
+            area[net] = area.get(net, 0.0) + a
+            perimeter[net] = perimeter.get(net, 0.0) + pe
+    if drain == source:
+        ad = as_ = area[drain] / 2
+        pd = ps = perimeter[drain] / 2
+    else:
+        ad, as_, pd, ps = area[drain], area[source], perimeter[drain], perimeter[source]
+    p, n = first["params"], len(fingers)
+    return (f"{first['name']} {drain} {gate} {source} {bulk} {first['model']} "
+            f"ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g} w={p['w'] * n:.6g} l={p['l']:.6g} nf={n}")
+
+
+def merge_fingers(text, split=None):
+    """An extracted netlist with every group of parallel, equal MOS fingers written as the schematic splits it.
 
     Fingers are parallel when gate, bulk, model, W and L are equal and their
-    channels join the same two nets, in either order. The device keeps the
-    first finger's name and orientation; W is the sum, nf the count, and the
-    junction areas and perimeters are summed on the net where each finger
-    has them. Every other line is kept as it is.
+    channels join the same two nets, in either order. Where the schematic
+    `split` (from schematic_split) has devices at that position and finger
+    width, the group is written as that many devices, each with its
+    schematic's nf, taking the fingers in the extractor's order; a count of
+    fingers other than the schematic's sum of nf raises. A group with no such
+    devices (dummies, the standard cells' devices, a finger drawn at another
+    width) is written as one device, as is every group when `split` is None.
+    A device keeps the name and orientation of its first finger; W is the
+    sum, nf the count, and the junction areas and perimeters are summed on
+    the net where each finger has them. Every other line is kept as it is.
     """
-    lines = text.split("\n")
-    groups, order, out = {}, [], []
-    for line in lines:
+    groups, out = {}, []
+    for line in text.split("\n"):
         device = _mos(line.split())
         if device is None:
             out.append(line)
@@ -47,45 +142,61 @@ def merge_fingers(text):
         p = device["params"]
         key = (gate, bulk, device["model"], p["w"], p["l"], frozenset((drain, source)))
         if key not in groups:
-            groups[key] = {"first": device, "area": {}, "perimeter": {}, "count": 0}
-            order.append(key)
+            groups[key] = []
             out.append(key)
-        group = groups[key]
-        group["count"] += 1
-        for net, area, perimeter in ((drain, p["ad"], p["pd"]), (source, p["as"], p["ps"])):
-            group["area"][net] = group["area"].get(net, 0.0) + area
-            group["perimeter"][net] = group["perimeter"].get(net, 0.0) + perimeter
+        groups[key].append(device)
     text_out = []
     for item in out:
         if not isinstance(item, tuple):
             text_out.append(item)
             continue
-        group = groups[item]
-        first = group["first"]
+        fingers = groups[item]
+        first = fingers[0]
         drain, gate, source, bulk = first["nets"]
-        p, n = first["params"], group["count"]
-        if drain == source:
-            ad = as_ = group["area"][drain] / 2
-            pd = ps = group["perimeter"][drain] / 2
-        else:
-            ad, as_ = group["area"][drain], group["area"][source]
-            pd, ps = group["perimeter"][drain], group["perimeter"][source]
-        text_out.append(f"{first['name']} {drain} {gate} {source} {bulk} {first['model']} "
-                        f"ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g} w={p['w'] * n:.6g} l={p['l']:.6g} nf={n}")
+        devices = None
+        if split is not None:
+            devices = _devices(_position(gate, bulk, first["model"], first["params"]["l"], drain, source),
+                               first["params"]["w"], split)
+        if devices is None:
+            text_out.append(_line(fingers))
+            continue
+        counts = [nf for _, nf in devices]
+        if sum(counts) != len(fingers):
+            raise MeasurementError(
+                f"{len(fingers)} fingers of {first['model']} W={first['params']['w']:g} L={first['params']['l']:g} "
+                f"gate {gate} between {drain} and {source} do not split as the schematic's "
+                f"{', '.join(f'{name} nf={nf}' for name, nf in devices)} ({sum(counts)} fingers)")
+        start = 0
+        for nf in counts:
+            text_out.append(_line(fingers[start:start + nf]))
+            start += nf
     return "\n".join(text_out)
 
 
-def main(source, target):
+def main(source, schematic, target):
     text = Path(source).read_text()
-    if not re.search(r"(?im)^\.subckt\s", text) or not re.search(r"(?im)^\.ends\b", text):
-        raise MeasurementError(f"{source}: no whole subcircuit")
+    drawn = _subckt(text, source)
+    schematic_text = Path(schematic).read_text()
+    if _subckt(schematic_text, schematic) != drawn:
+        raise MeasurementError(f"{schematic} is not the schematic of {drawn}")
+    try:
+        split = schematic_split(schematic_text)
+    except MeasurementError as error:
+        raise MeasurementError(f"{schematic}: {error}") from None
+    try:
+        merged = merge_fingers(text, split)
+    except MeasurementError as error:
+        raise MeasurementError(f"{source}: {error}") from None
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    Path(target).write_text(f"* {Path(source).name} with parallel fingers merged by pelwideband.merge\n" + merge_fingers(text))
+    Path(target).write_text(f"* {Path(source).name} with parallel fingers merged by pelwideband.merge, "
+                            f"split as {Path(schematic).as_posix()}\n" + merged)
 
 
 if __name__ == "__main__":
     try:
-        main(*sys.argv[1:3])
-    except (MeasurementError, OSError, TypeError) as error:
+        if len(sys.argv) != 4:
+            raise MeasurementError("usage: python3 -m pelwideband.merge EXTRACTED SCHEMATIC MERGED")
+        main(*sys.argv[1:4])
+    except (MeasurementError, OSError, UnicodeDecodeError) as error:
         print(f"Error: merge: {error}")
         sys.exit(1)

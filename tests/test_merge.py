@@ -27,6 +27,31 @@ Cw0 D G 1.5e-15
 """
 
 
+# the schematic of LEAF: M1 one device of 3 fingers, M2 a 2 um finger of its own
+SCHEMATIC = """* leaf  schematic
+.subckt leaf D G S VDD VSS
+XM1 D G S VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=3 AD=2.5 AS=2.5 PD=16 PS=16 ; 3 x 5 um
+XM2 D G S VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1
+XM3 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15
++ W=5 nf=1
+XR1 G VDD VSS sky130_fd_pr__res_high_po_2p85 l=1.5
+.ends leaf
+"""
+
+# trim_dac's bit 1: two single fingers, as the kit's pfet W=4 nf=2 bin has no valid model
+BIT1_DRAWN = """* dac, extracted by Magic
+.subckt dac IREF D1 VDD
+X7 VDD IREF d1 VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.61 ps=4.7 w=2 l=4
+X9 d1 IREF VDD VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.55 ps=4.4 w=2 l=4
+.ends dac
+"""
+BIT1_SCHEMATIC = """.subckt dac IREF D1 VDD
+XMU1A D1 IREF VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; two single fingers
+XMU1B D1 IREF VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+.ends dac
+"""
+
+
 def devices(text):
     return {line.split()[0]: line.split() for line in text.splitlines() if line[:1] == "X"}
 
@@ -74,16 +99,114 @@ def test_unreadable_device_fails(bad):
         merge.merge_fingers(text)
 
 
+# ---- the schematic's split --------------------------------------------------
+
+def test_bit1_fingers_stay_two_devices():
+    merged = devices(merge.merge_fingers(BIT1_DRAWN, merge.schematic_split(BIT1_SCHEMATIC)))
+    assert sorted(merged) == ["X7", "X9"]
+    for name in ("X7", "X9"):
+        assert merged[name][5] == "sky130_fd_pr__pfet_01v8"
+        assert param(merged[name], "w") == pytest.approx(2.0) and param(merged[name], "nf") == 1
+        assert param(merged[name], "l") == pytest.approx(4.0)
+    # each keeps its own finger's junctions and orientation
+    assert merged["X7"][1:5] == ["VDD", "IREF", "d1", "VDD"] and param(merged["X7"], "as") == pytest.approx(0.61)
+    assert merged["X9"][1:5] == ["d1", "IREF", "VDD", "VDD"] and param(merged["X9"], "as") == pytest.approx(0.55)
+    # without the schematic the two fingers are the W=4 nf=2 device
+    alone = devices(merge.merge_fingers(BIT1_DRAWN))
+    assert list(alone) == ["X7"] and param(alone["X7"], "nf") == 2
+
+
+def test_group_merges_as_before_with_its_schematic():
+    split = merge.schematic_split(SCHEMATIC)
+    assert merge.merge_fingers(LEAF, split) == merge.merge_fingers(LEAF)
+    merged = devices(merge.merge_fingers(LEAF, split))
+    assert param(merged["X0"], "nf") == 3 and param(merged["X0"], "w") == pytest.approx(15.0)
+    assert param(merged["X5"], "nf") == 2          # dummies: no schematic device, one device as before
+
+
+def test_unequal_split_in_schematic_order():
+    drawn = BIT1_DRAWN.replace("X9 ", "X8 VDD IREF d1 VDD sky130_fd_pr__pfet_01v8 ad=1 pd=5 as=1 ps=5 w=2 l=4\nX9 ")
+    schematic = BIT1_SCHEMATIC.replace("XMU1B D1 IREF VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1",
+                                       "XMU1B D1 IREF VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=4 nf=2")
+    merged = devices(merge.merge_fingers(drawn, merge.schematic_split(schematic)))
+    assert sorted(merged) == ["X7", "X8"]
+    assert param(merged["X7"], "nf") == 1 and param(merged["X7"], "w") == pytest.approx(2.0)
+    assert param(merged["X8"], "nf") == 2 and param(merged["X8"], "w") == pytest.approx(4.0)
+    assert param(merged["X8"], "ad") + param(merged["X8"], "as") == pytest.approx(1 + 0.58 + 1 + 0.55)
+
+
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_count_not_split_as_schematic_fails(fingers):
+    extra = "X9 d1 IREF VDD VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.55 ps=4.4 w=2 l=4\n"
+    drawn = BIT1_DRAWN.replace(extra, "" if fingers == 1 else extra * 2)
+    with pytest.raises(MeasurementError, match=r"^%d fingers .* do not split as the schematic's XMU1A nf=1, XMU1B nf=1" % fingers):
+        merge.merge_fingers(drawn, merge.schematic_split(BIT1_SCHEMATIC))
+
+
+def test_schematic_read_with_continuations_and_comments():
+    split = merge.schematic_split(SCHEMATIC)
+    lvt = split[("g", "vss", "sky130_fd_pr__nfet_01v8_lvt", 0.15, frozenset(("d", "s")))]
+    assert sorted((width, names) for width, names in lvt) == [(2.0, [("XM2", 1)]), (5.0, [("XM1", 3)])]
+    assert split[("g", "vss", "sky130_fd_pr__nfet_01v8", 0.15, frozenset(("d", "s")))] == [(5.0, [("XM3", 1)])]
+
+
+def test_trim_dac_schematic_splits_bit1():
+    split = merge.schematic_split((ROOT / "blocks/trim_dac.spice").read_text())
+    bit1 = split[("iref", "vdd", "sky130_fd_pr__pfet_01v8", 4.0, frozenset(("d1", "vdd")))]
+    assert bit1 == [(2.0, [("XMU1A", 1), ("XMU1B", 1)])]
+
+
+@pytest.mark.parametrize("bad", ["W=2u nf=1", "L=4 nf=1", "L=4 W=2 nf=1.5", "L=4 W=2 nf=1 m=2", "L=4 W={wu} nf=1"])
+def test_garbled_schematic_device_fails(bad):
+    schematic = BIT1_SCHEMATIC.replace("L=4 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; two", bad + " ; two")
+    with pytest.raises(MeasurementError, match="XMU1A"):
+        merge.schematic_split(schematic)
+
+
+def test_schematic_without_mos_fails():
+    with pytest.raises(MeasurementError, match="no MOS"):
+        merge.schematic_split(".subckt dac A B\nXR1 A B B sky130_fd_pr__res_high_po_2p85 l=1.5\n.ends dac\n")
+
+
+# ---- the command ------------------------------------------------------------
+
+def merge_command(*paths):
+    return subprocess.run([sys.executable, "-m", "pelwideband.merge", *map(str, paths)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
 def test_command_writes_and_fails(tmp_path):
-    source, target = tmp_path / "leaf.spice", tmp_path / "out" / "leaf.spice"
+    source, schematic, target = tmp_path / "leaf.spice", tmp_path / "leaf_schematic.spice", tmp_path / "out" / "leaf.spice"
     source.write_text(LEAF)
-    run = subprocess.run([sys.executable, "-m", "pelwideband.merge", str(source), str(target)], cwd=ROOT,
-                         capture_output=True, text=True, timeout=60)
+    schematic.write_text(SCHEMATIC)
+    run = merge_command(source, schematic, target)
     assert run.returncode == 0 and len(devices(target.read_text())) == 5
     source.write_text(LEAF.split(".ends")[0])
-    run = subprocess.run([sys.executable, "-m", "pelwideband.merge", str(source), str(target)], cwd=ROOT,
-                         capture_output=True, text=True, timeout=60)
+    run = merge_command(source, schematic, target)
     assert run.returncode == 1 and run.stdout.startswith("Error: merge:")
-    run = subprocess.run([sys.executable, "-m", "pelwideband.merge", str(tmp_path / "none.spice"), str(target)],
-                         cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert run.returncode == 1
+    run = merge_command(tmp_path / "none.spice", schematic, target)
+    assert run.returncode == 1 and run.stdout.startswith("Error: merge:")
+    run = merge_command(source, schematic)
+    assert run.returncode == 1 and "usage" in run.stdout
+
+
+def test_command_splits_and_fails_on_the_schematic(tmp_path):
+    source, schematic, target = tmp_path / "dac.spice", tmp_path / "dac_schematic.spice", tmp_path / "dac_merged.spice"
+    source.write_text(BIT1_DRAWN)
+    schematic.write_text(BIT1_SCHEMATIC)
+    run = merge_command(source, schematic, target)
+    assert run.returncode == 0, run.stdout
+    assert sorted(devices(target.read_text())) == ["X7", "X9"]
+    for text, sign in [(None, "No such file"),                                        # missing
+                       (BIT1_SCHEMATIC.replace(".ends dac", ""), "subcircuit"),        # cut short
+                       (BIT1_SCHEMATIC.replace("dac", "leaf"), "not the schematic of dac"),
+                       (BIT1_SCHEMATIC.replace("W=2 nf=1 AD", "W=2 nf=one AD"), "XMU1A"),
+                       ("\x00\x01garbage\n", "subcircuit")]:
+        target.unlink(missing_ok=True)
+        if text is None:
+            schematic.unlink()
+        else:
+            schematic.write_text(text)
+        run = merge_command(source, schematic, target)
+        assert run.returncode == 1 and run.stdout.startswith("Error: merge:") and sign in run.stdout, run.stdout
+        assert not target.exists()
