@@ -5,7 +5,9 @@ dac_inl: trim DAC tail current over the 32 codes, integral non-linearity
 * One DC sweep of the code, 0 to 31. The output is read where the IP uses
 * it: a copy of stage1's replica tail MT on ITAIL, its drain held at 0.35 V.
 * inl_lsb is the worst |I - line| over the codes, the line through codes 0
-* and 31, in LSB = (I31 - I0)/31.
+* and 31, in LSB = (I31 - I0)/31. bitK_ratio is the step that code 2^K adds
+* over code 0 against the step of code 1, bit 0's (ideal 2^K); bit0_step_ua
+* is that step.
 
 .param vdd=1.8
 
@@ -48,20 +50,36 @@ set num_threads=1
 save i(VMT) v(ncode) v(itail) v(vb1)
 dc VCODE 0 31 1
 let it = i(VMT)
-let lsb = (it[31] - it[0])/31
-let line = it[0] + lsb*v(ncode)
-let inl = (it - line)/lsb
-let inl_lsb = vecmax(abs(inl))
-let dnl = (it[1,31] - it[0,30])/lsb - 1
-let dnl_lsb = vecmax(abs(dnl))
-let itail_code0_ua = it[0]*1e6
-let itail_code31_ua = it[31]*1e6
-let span_ratio = it[31]/it[0]
-echo "inl_lsb = $&inl_lsb"
-echo "dnl_lsb = $&dnl_lsb"
-echo "itail_code0_ua = $&itail_code0_ua"
-echo "itail_code31_ua = $&itail_code31_ua"
-echo "span_ratio = $&span_ratio"
+* a short sweep would be read at clamped indices: no figures then
+let points = length(it)
+if points = 32
+  let lsb = (it[31] - it[0])/31
+  let line = it[0] + lsb*v(ncode)
+  let inl = (it - line)/lsb
+  let inl_lsb = vecmax(abs(inl))
+  let dnl = (it[1,31] - it[0,30])/lsb - 1
+  let dnl_lsb = vecmax(abs(dnl))
+  let itail_code0_ua = it[0]*1e6
+  let itail_code31_ua = it[31]*1e6
+  let span_ratio = it[31]/it[0]
+  let bit0_step_ua = (it[1] - it[0])*1e6
+  let bit1_ratio = (it[2] - it[0])/(it[1] - it[0])
+  let bit2_ratio = (it[4] - it[0])/(it[1] - it[0])
+  let bit3_ratio = (it[8] - it[0])/(it[1] - it[0])
+  let bit4_ratio = (it[16] - it[0])/(it[1] - it[0])
+  echo "inl_lsb = $&inl_lsb"
+  echo "dnl_lsb = $&dnl_lsb"
+  echo "itail_code0_ua = $&itail_code0_ua"
+  echo "itail_code31_ua = $&itail_code31_ua"
+  echo "span_ratio = $&span_ratio"
+  echo "bit0_step_ua = $&bit0_step_ua"
+  echo "bit1_ratio = $&bit1_ratio"
+  echo "bit2_ratio = $&bit2_ratio"
+  echo "bit3_ratio = $&bit3_ratio"
+  echo "bit4_ratio = $&bit4_ratio"
+else
+  echo "Error: dac_inl swept $&points codes, not 32"
+end
 .endc
 
 .end

@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# test_decks.py  tests of the benches' own measurements in ngspice
+# ----------------------------------------------------------------------------
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pelwideband import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def require_ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed: the decks cannot be run")
+
+
+def control(deck):
+    """The .control section of benches/DECK.sp."""
+    text = (ROOT / "benches" / f"{deck}.sp").read_text()
+    found = re.findall(r"(?ms)^\.control$.*?^\.endc$", text)
+    if len(found) != 1:
+        raise ValueError(f"benches/{deck}.sp has {len(found)} .control sections, not one")
+    return found[0]
+
+
+# ---- dac_inl: a current of known bit weights in place of the DAC --------------
+
+def bit(k):
+    """Bit k of the swept code, as the deck's code sources take it."""
+    return f"(floor(v(ncode)/{2 ** k}+0.001) - 2*floor(v(ncode)/{2 ** (k + 1)}+0.001))"
+
+
+def dac_deck(weights, base=600e-6, unit=60e-6):
+    law = f"{base:g} + {unit:g}*(" + " + ".join(f"{w:g}*{bit(k)}" for k, w in enumerate(weights)) + ")"
+    return (f"dac_inl measurement on a current of known bit weights\n"
+            f"VCODE ncode 0 0\nVST sts 0 0.35\nVMT sts st 0\nBMT st 0 I={{{law}}}\n"
+            f"RIT itail 0 1k\nRVB vb1 0 1k\n{control('dac_inl')}\n.end\n")
+
+
+def expected(weights, base=600e-6, unit=60e-6):
+    codes = np.arange(32)
+    current = base + unit * sum(w * ((codes >> k) & 1) for k, w in enumerate(weights))
+    lsb = (current[31] - current[0]) / 31
+    inl = (current - (current[0] + lsb * codes)) / lsb
+    return {"inl_lsb": np.max(np.abs(inl)), "dnl_lsb": np.max(np.abs(np.diff(current) / lsb - 1)),
+            "itail_code0_ua": current[0] * 1e6, "itail_code31_ua": current[31] * 1e6,
+            "span_ratio": current[31] / current[0], "bit0_step_ua": unit * weights[0] * 1e6,
+            **{f"bit{k}_ratio": w / weights[0] for k, w in enumerate(weights) if k}}
+
+
+@pytest.mark.parametrize("weights", [(1, 2.1, 3.9, 8.2, 15.5), (1, 1.9, 4.2, 7.7, 16.4), (1.2, 2.4, 4.8, 9.6, 19.2)])
+def test_dac_inl_known_weights(weights, tmp_path):
+    require_ngspice()
+    figures = spice.values(spice.run(dac_deck(weights), tmp_path, "dac_inl"))
+    want = expected(weights)
+    assert set(figures) == set(want)
+    for name, value in want.items():
+        assert figures[name] == pytest.approx(value, rel=1e-4, abs=1e-9), name
+    # a binary DAC of unit 1.2 is ideal: every ratio 2^k, no INL
+    if weights[0] == 1.2:
+        assert [figures[f"bit{k}_ratio"] for k in range(1, 5)] == pytest.approx([2, 4, 8, 16], rel=1e-6)
+        assert figures["inl_lsb"] == pytest.approx(0, abs=1e-6)
+
+
+def test_dac_inl_short_sweep_fails(tmp_path):
+    require_ngspice()
+    deck = dac_deck((1, 2.1, 3.9, 8.2, 15.5)).replace("dc VCODE 0 31 1", "dc VCODE 0 15 1")
+    with pytest.raises(spice.SimulationError, match="16 codes, not 32"):
+        spice.run(deck, tmp_path, "dac_inl")
+    assert "bit1_ratio" not in spice.values((tmp_path / "dac_inl.log").read_text())
