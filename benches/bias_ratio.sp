@@ -19,12 +19,12 @@ bias_ratio: M1's bias current against four times the replica tail's
 * benches/fixed_code.inc is found through ngspice's sourcepath, which
 * signoff's .spiceinit, copied into the run folder, sets to the project.
 
-.include preamble.inc
-.include bias_ratio.inc
+.include "preamble.inc"
+.include "bias_ratio.inc"
 
 * the reset code until each operating point sets its own
 .param code=12
-.include benches/fixed_code.inc
+.include "benches/fixed_code.inc"
 
 Rin   rfin  0 50
 Rout  rfout 0 50

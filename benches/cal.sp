@@ -8,7 +8,7 @@ cal: power-up calibration, then an override sweep of all 64 code and swap words
 * figures.
 
 .param vdd=1.8 tovr=6u tone=0 ftone=3e9 tdelay=0
-.include rig.inc
+.include "rig.inc"
 
 .tran 1n 22.6u
 .options method=gear

@@ -13,7 +13,7 @@ cmpoff: comparator trip point, decision time and supply current, one sample a ru
 .param vst={vk-0.02}
 .param vt={vk}
 
-.include ../blocks/comparator.spice
+.include "../blocks/comparator.spice"
 
 * supplies, the load buffer on its own
 VDD   vdd   0  {vdd}

@@ -11,7 +11,7 @@ dac_inl: trim DAC tail current over the 32 codes, integral non-linearity
 
 .param vdd=1.8
 
-.include ../blocks/trim_dac.spice
+.include "../blocks/trim_dac.spice"
 
 * supply; the host's 10 uA sink on IREF
 VDD   vdd   0  {vdd}

@@ -22,11 +22,11 @@ loop_gain: loop gain of the two bias references, broken at their mirror gates
 * ngspice's sourcepath, which signoff's .spiceinit, copied into the run
 * folder, sets to the project.
 
-.include loop_preamble.inc
+.include "loop_preamble.inc"
 
 * the reset code until each run sets its own
 .param code=12
-.include benches/fixed_code.inc
+.include "benches/fixed_code.inc"
 
 Rin   rfin  0 50
 Rout  rfout 0 50

@@ -23,12 +23,12 @@ model_grid: block runs of the model bench over temperature, supply and code
 *      noise of M1 and M2.
 * The grid's order is the bench's: temperature, then supply, then code.
 
-.include preamble.inc
+.include "preamble.inc"
 
 * ---- the IP at a fixed code: benches/fixed_code.inc, its code pins and
 * supply then set by `alter` at each point (no re-parse)
 .param code=0
-.include benches/fixed_code.inc
+.include "benches/fixed_code.inc"
 Rin   rfin  0 50
 Rout  rfout 0 50
 

@@ -17,10 +17,10 @@ noise: input-referred noise of the IP at a fixed code
 * benches/fixed_code.inc is found through ngspice's sourcepath, which
 * signoff's .spiceinit, copied into the run folder, sets to the project.
 
-.include preamble.inc
-.include noise.inc
+.include "preamble.inc"
+.include "noise.inc"
 .temp {temp_run}
-.include benches/fixed_code.inc
+.include "benches/fixed_code.inc"
 
 * ngspice takes a resistor's noise temperature as its instance temp in
 * kelvin plus its model's tnom in Celsius, so the port model has tnom = 0:

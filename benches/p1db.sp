@@ -17,9 +17,9 @@ p1db: stepped 3 GHz tones through the IP at the calibrated code
 * benches/fixed_code.inc is found through ngspice's sourcepath, which
 * signoff's .spiceinit, copied into the run folder, sets to the project.
 
-.include preamble.inc
-.include p1db.inc
-.include benches/fixed_code.inc
+.include "preamble.inc"
+.include "p1db.inc"
+.include "benches/fixed_code.inc"
 
 * available power pin (dBm) from 50 ohm: P = EMF^2 / 8R
 .param pin=-30

@@ -18,13 +18,13 @@ powerup: power-up calibration of the whole IP, for the command benches
 *                 machine's build linked into the run folder (d_cosim folds
 *                 the case of its path) and their own .include lines dropped
 
-.include preamble.inc
-.include powerup.inc
+.include "preamble.inc"
+.include "powerup.inc"
 .temp {temp_run}
 .csparam temp_run={temp_run}
 
 .param tovr=1 tone=0 ftone=3e9 tdelay=0
-.include fixture.inc
+.include "fixture.inc"
 
 .tran 1n 5.2u
 .options method=gear

@@ -15,9 +15,9 @@ reference: I0 of the on-chip generator at both temperature ends
 * benches/fixed_code.inc is found through ngspice's sourcepath, which
 * signoff's .spiceinit, copied into the run folder, sets to the project.
 
-.include preamble.inc
-.include reference.inc
-.include benches/fixed_code.inc
+.include "preamble.inc"
+.include "reference.inc"
+.include "benches/fixed_code.inc"
 
 Rin   rfin  0 50
 Rout  rfout 0 50

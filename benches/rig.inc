@@ -5,8 +5,8 @@
 * tdelay (tone start). Supply ramps 0 to vdd in 1 us; reset releases at 2 us;
 * CLK is 10 MHz with rising edges at 50 ns + k 100 ns.
 
-.include ../blocks/pelwideband.spice
-.include fsm_io.inc
+.include "../blocks/pelwideband.spice"
+.include "fsm_io.inc"
 
 * supply, references
 Vsup  vsup 0   PWL(0 0 1u {vdd})

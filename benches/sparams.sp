@@ -19,10 +19,10 @@ sparams: S-parameters of the IP at fixed codes, 0.1-20 GHz
 * benches/fixed_code.inc is found through ngspice's sourcepath, which
 * signoff's .spiceinit, copied into the run folder, sets to the project.
 
-.include preamble.inc
-.include sparams.inc
+.include "preamble.inc"
+.include "sparams.inc"
 .temp {temp_run}
-.include benches/fixed_code.inc
+.include "benches/fixed_code.inc"
 
 V1    rfin  0 dc 0 ac 1 portnum 1 z0 50
 V2    rfout 0 dc 0 ac 0 portnum 2 z0 50

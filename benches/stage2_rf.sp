@@ -11,7 +11,7 @@ stage2_rf: stage-2 gain at 3 GHz between 50-ohm ports, from .sp
 .param vdd=1.8
 .param iunit=8.8u
 
-.include ../blocks/stage2.spice
+.include "../blocks/stage2.spice"
 
 * supplies: the stage apart from its bias, so i(VDDS) is the stage current
 VDDS  vdd   0  {vdd}

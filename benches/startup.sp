@@ -11,8 +11,8 @@ startup: I0 generator with the trim DAC on a 1 us and a 100 us supply ramp
 .param vdd=1.8
 .param tramp=1u
 
-.include ../blocks/bias_gen.spice
-.include ../blocks/trim_dac.spice
+.include "../blocks/bias_gen.spice"
+.include "../blocks/trim_dac.spice"
 
 * supply
 Vsup  vsup  0  PWL(0 0 {tramp} {vdd})

@@ -6,7 +6,7 @@ whole: power-up, calibration, then a -40 dBm 3 GHz tone through the IP
 * component over the last 6 periods at RFOUT.
 
 .param vdd=1.8 tovr=1 tone=6.3246m ftone=3e9 tdelay=5u
-.include rig.inc
+.include "rig.inc"
 
 .tran 0.1n 5.012u
 .options method=gear

@@ -62,8 +62,9 @@ GAP_UM = 15.0                     # space between the leaves in the picture
 
 # KLayout script: each GDS rendered over its own bounding box at one um per pixel
 RENDER = """\
+import json
 import pya
-for source, target in zip(gds.split(","), png.split(",")):
+for source, target in json.loads(jobs):
     view = pya.LayoutView()
     view.load_layout(source, 0)
     view.load_layer_props(props)
@@ -76,7 +77,7 @@ for source, target in zip(gds.split(","), png.split(",")):
     height = max(1, round(box.height() / float(umpp)))
     view.zoom_box(box)
     view.save_image(target, width, height)
-    print(f"box {target} {box.left} {box.bottom} {box.right} {box.top}")
+    print("box", json.dumps([target, box.left, box.bottom, box.right, box.top]))
 """
 
 
@@ -323,16 +324,23 @@ def load_layout(args):
         script.write_text(RENDER)
         images = [Path(folder) / f"{leaf}.png" for leaf in LEAVES]
         try:
-            done = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", "gds=" + ",".join(map(str, sources)),
-                                   "-rd", "png=" + ",".join(map(str, images)), "-rd", f"umpp={UM_PER_PX}", "-rd", f"props={props}"],
+            jobs = json.dumps([[str(source), str(image)] for source, image in zip(sources, images)])
+            done = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"jobs={jobs}",
+                                   "-rd", f"umpp={UM_PER_PX}", "-rd", f"props={props}"],
                                   capture_output=True, text=True, timeout=600)
         except subprocess.TimeoutExpired:
             raise MeasurementError("klayout timed out rendering the leaves") from None
         boxes = {}
         for line in done.stdout.splitlines():
-            fields = line.split()
-            if len(fields) == 6 and fields[0] == "box":
-                boxes[fields[1]] = tuple(float(value) for value in fields[2:])
+            if not line.startswith("box ["):
+                continue
+            try:
+                target, *corners = json.loads(line[4:])
+                boxes[target] = tuple(float(value) for value in corners)
+            except (json.JSONDecodeError, TypeError, ValueError):
+                raise MeasurementError(f"klayout printed a garbled box: {line[:120]}") from None
+            if len(corners) != 4:
+                raise MeasurementError(f"klayout printed a garbled box: {line[:120]}")
         leaves = []
         for leaf, source, image in zip(LEAVES, sources, images):
             if done.returncode != 0 or not image.is_file() or str(image) not in boxes:

@@ -10,7 +10,7 @@
 # Units: um. Run by make from build/layout; writes trim_dac.mag and .gds.
 
 set top trim_dac
-addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+addpath "$::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag"
 file delete -force $top.mag $top.gds
 load $top -silent
 snap internal

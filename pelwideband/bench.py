@@ -38,7 +38,7 @@ class Context:
     def includes(self, netlist=None):
         """The four .include lines of a deck: the corner's models, the cells, the kit's standard cells, the top."""
         cells = netlist or self.netlist
-        return f".include {self.header}\n.include {cells}\n.include {KIT_CELLS}\n.include {ROOT}/blocks/pelwideband.spice\n"
+        return "".join(spice.include(path) + "\n" for path in (self.header, cells, KIT_CELLS, ROOT / "blocks/pelwideband.spice"))
 
     def write_preamble(self, name="preamble.inc", netlist=None):
         """Write the includes into the run folder as `name`, which the decks of benches/ include."""
@@ -84,7 +84,10 @@ def rig(folder):
     link.symlink_to(build)
     harness = (ROOT / "benches/fsm_io.inc").read_text().replace("$ROOT/build/sar_fsm.vvp", "./sar_fsm.vvp")
     fixture = (ROOT / "benches/rig.inc").read_text()
-    fixture = fixture.replace(".include ../blocks/pelwideband.spice\n", "").replace(".include fsm_io.inc\n", "")
+    for line in ('.include "../blocks/pelwideband.spice"\n', '.include "fsm_io.inc"\n'):
+        if line not in fixture:
+            raise MeasurementError(f"benches/rig.inc has no line {line.strip()}, which the harness replaces")
+        fixture = fixture.replace(line, "")
     return harness + fixture
 
 

@@ -30,6 +30,14 @@ VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:,\s*({NUMBER}))?((?:
 FAILED = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*failed!|^\s*error: measure\s+(\w+)", re.I)
 
 
+def include(path):
+    """An .include line of `path`, quoted so that a path with spaces reads whole; a path with a quote raises."""
+    text = str(path)
+    if '"' in text or "\n" in text:
+        raise SimulationError(f"{text!r}: a path with a quote or a line break cannot be included")
+    return f'.include "{text}"'
+
+
 def init_file(folder):
     """Write the folder's .spiceinit: an inherited one (SPICE_USERINIT_DIR) plus one thread."""
     lines = []

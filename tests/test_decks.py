@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------------
-# test_decks.py  tests of the benches' own measurements in ngspice
+# test_decks.py  the benches' own measurements, and decks in folders with spaces
 # ----------------------------------------------------------------------------
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pelwideband import spice
+from pelwideband import bench, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -72,3 +73,69 @@ def test_dac_inl_short_sweep_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="16 codes, not 32"):
         spice.run(deck, tmp_path, "dac_inl")
     assert "bit1_ratio" not in spice.values((tmp_path / "dac_inl.log").read_text())
+
+
+# ---- paths with spaces ----------------------------------------------------------
+
+DIVIDER = """* cells of a test run
+.subckt divider top mid bot
+R1 top mid {rtop}
+R2 mid bot 3k
+.ends divider
+"""
+
+
+def spaced_context(tmp_path, monkeypatch):
+    """A bench context whose run folder, models and cells all sit in folders with spaces."""
+    models, cells = tmp_path / "corner models" / "header.spice", tmp_path / "cell netlists" / "cells.spice"
+    for path, text in ((models, ".param rtop=1k\n"), (cells, DIVIDER)):
+        path.parent.mkdir()
+        path.write_text(text)
+    folder = tmp_path / "run folder" / "amp tt"
+    for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", models), ("SIGNOFF_NETLIST", cells),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, str(value))
+    return bench.Context()
+
+
+def test_deck_in_folders_with_spaces(tmp_path, monkeypatch):
+    require_ngspice()
+    if not bench.KIT_CELLS.is_file():
+        pytest.fail(f"{bench.KIT_CELLS} is missing: the kit's standard cells cannot be included")
+    context = spaced_context(tmp_path, monkeypatch)
+    context.folder.mkdir(parents=True)
+    context.write_preamble()
+    preamble = (context.folder / "preamble.inc").read_text()
+    assert f'.include "{context.netlist}"' in preamble.splitlines()
+    deck = ('divider through the preamble\n.include "preamble.inc"\nV1 a 0 4\nX1 a b 0 divider\n'
+            '.control\nop\necho "vmid = $&v(b)"\n.endc\n.end\n')
+    figures = spice.values(spice.run(deck, context.folder, "divider"))
+    assert figures["vmid"] == pytest.approx(3.0, rel=1e-9)      # 4 V x 3k / (1k + 3k)
+
+
+def test_unquoted_include_breaks_at_the_space(tmp_path, monkeypatch):
+    # the same deck with the cells' path written bare fails: the quotes are what carries it
+    require_ngspice()
+    context = spaced_context(tmp_path, monkeypatch)
+    deck = (f"divider, bare include\n.include {context.header}\n.include {context.netlist}\nV1 a 0 4\nX1 a b 0 divider\n"
+            '.control\nop\necho "vmid = $&v(b)"\n.endc\n.end\n')
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, context.folder, "divider")
+
+
+def test_include_refuses_a_quote():
+    assert spice.include(Path("/a b/c.spice")) == '.include "/a b/c.spice"'
+    with pytest.raises(spice.SimulationError):
+        spice.include('/a"b/c.spice')
+
+
+def test_rig_drops_its_includes_in_a_folder_with_spaces(tmp_path):
+    make = subprocess.run(["make", "rtl"], cwd=ROOT, capture_output=True, text=True)
+    if make.returncode != 0:
+        pytest.fail(f"make rtl failed:\n{make.stdout}\n{make.stderr}")
+    folder = tmp_path / "run folder"
+    folder.mkdir()
+    text = bench.rig(folder)
+    assert (folder / "sar_fsm.vvp").resolve() == (ROOT / "build/sar_fsm.vvp").resolve()
+    assert 'sim_args=["./sar_fsm.vvp"]' in text and "$ROOT" not in text
+    assert not re.search(r"(?m)^\.include", text)

@@ -146,7 +146,7 @@ def expand(text):
     """
     def include(match):
         return expand((ROOT / match[1]).read_text())
-    text = re.sub(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$", include, text)
+    text = re.sub(r'(?im)^\.include\s+"\$ROOT/([^"]+)"\s*$', include, text)
     return re.sub(r"\$ROOT\b", "root", text)
 
 

@@ -6,9 +6,9 @@ fsm_loop: trim search closed around a behavioural gain model
 * LSB, and its comparator says "gain high" above target. The offset is in
 * LSB and keeps its sign when SWAP inverts the rest, as in the comparator.
 
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/benches/fsm_io.inc
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+.include "$ROOT/benches/fsm_io.inc"
 
 .param vdd=1.8
 .param target=12.4
