@@ -14,23 +14,30 @@ minutes=${FLOW_MINUTES:-15}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
 
-# The flow's make splits its paths at spaces: a project or work folder whose
-# path has one is reached through links from a temporary folder
+# The flow's make and scripts split their paths at spaces, and resolve links:
+# a project or work folder whose path has one runs in a temporary folder,
+# with copies of flow/ and rtl/, and the work is copied back at the end
+run_here=$here
+run_work=$work
 case "$here$work" in
 *[[:space:]]*)
-    links=$(mktemp -d)
-    case "$links" in *[[:space:]]*) echo "run_flow.sh: the temporary folder $links has a space" >&2; exit 2 ;; esac
-    trap 'rm -rf "$links"' EXIT
-    ln -s "$here/.." "$links/root"
-    ln -s "$work" "$links/work"
-    here=$links/root/flow
-    work=$links/work
+    scratch=$(mktemp -d)
+    case "$scratch" in *[[:space:]]*) echo "run_flow.sh: the temporary folder $scratch has a space" >&2; exit 2 ;; esac
+    trap 'rm -rf "$scratch"' EXIT
+    mkdir "$scratch/root" "$scratch/work"
+    cp -R "$here" "$scratch/root/flow"
+    cp -R "$here/../rtl" "$scratch/root/rtl"
+    run_here=$scratch/root/flow
+    run_work=$scratch/work
     ;;
 esac
 
 cd "$FLOW_HOME"
 status=0
 timeout --kill-after=30 "$((minutes * 60))" \
-    make DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="${FLOW_CORES:-2}" finish \
+    make DESIGN_CONFIG="$run_here/config.mk" WORK_HOME="$run_work" NUM_CORES="${FLOW_CORES:-2}" finish \
     >"$work/flow.log" 2>&1 || status=$?
+if [ "$run_work" != "$work" ]; then
+    cp -R "$run_work/." "$work/"
+fi
 exit "$status"
