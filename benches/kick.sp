@@ -17,10 +17,10 @@ kick: ring at RFOUT after a current kick into each ground group, in the package
 * benches/fixed_code.inc is found through ngspice's sourcepath, which
 * signoff's .spiceinit, copied into the run folder, sets to the project.
 
-.include preamble.inc
-.include kick.inc
+.include "preamble.inc"
+.include "kick.inc"
 .temp {temp_run}
-.include benches/fixed_code.inc
+.include "benches/fixed_code.inc"
 
 * RFIN at the board: 1 mohm shorted, 1 Tohm open
 .param rin=1m

@@ -5,8 +5,8 @@
 * tdelay (tone start). Supply ramps 0 to vdd in 1 us; reset releases at 2 us;
 * CLK is 10 MHz with rising edges at 50 ns + k 100 ns.
 
-.include ../blocks/pelwideband.spice
-.include fsm_io.inc
+.include "../blocks/pelwideband.spice"
+.include "fsm_io.inc"
 
 * supply, references
 Vsup  vsup 0   PWL(0 0 1u {vdd})
@@ -43,5 +43,5 @@ Xfsm  clk rstn cmp ovr ow5 ow4 ow3 ow2 ow1 ow0 code4 code3 code2 code1 code0 swa
 * the IP between 50-ohm ports, on the die bench's nets
 Vrf   rfs  0   SIN(0 {tone} {ftone} {tdelay})
 Rrf   rfs  rfin 50
-.include die.inc
+.include "die.inc"
 Rout  rfout 0  50

@@ -18,10 +18,10 @@ supply: impedance that each supply domain sees on the die, in the package
 * benches/fixed_code.inc is found through ngspice's sourcepath, which
 * signoff's .spiceinit, copied into the run folder, sets to the project.
 
-.include preamble.inc
-.include supply.inc
+.include "preamble.inc"
+.include "supply.inc"
 .temp {temp_run}
-.include benches/fixed_code.inc
+.include "benches/fixed_code.inc"
 
 Rin   rfin  0 50
 Rout  rfout 0 50

@@ -44,7 +44,7 @@ class Context:
         if dut not in DUTS:
             raise MeasurementError(f"no bench fixture {dut!r}: one of {', '.join(DUTS)}")
         cells = netlist or self.netlist
-        return "".join(f'.include "{path}"\n' for path in (self.header, cells, KIT_CELLS, ROOT / "blocks/pelwideband.spice", DECKS / f"{dut}.inc"))
+        return "".join(spice.include(path) + "\n" for path in (self.header, cells, KIT_CELLS, ROOT / "blocks/pelwideband.spice", DECKS / f"{dut}.inc"))
 
     def write_preamble(self, name="preamble.inc", netlist=None, dut="die"):
         """Write the includes into the run folder as `name`, which the decks of benches/ include."""
@@ -91,9 +91,9 @@ def rig(folder):
     link.symlink_to(build)
     harness = (ROOT / "benches/fsm_io.inc").read_text().replace("$ROOT/build/sar_fsm.vvp", "./sar_fsm.vvp")
     fixture = (ROOT / "benches/rig.inc").read_text()
-    for line in (".include ../blocks/pelwideband.spice\n", ".include fsm_io.inc\n", ".include die.inc\n"):
+    for line in ('.include "../blocks/pelwideband.spice"\n', '.include "fsm_io.inc"\n', '.include "die.inc"\n'):
         if line not in fixture:
-            raise MeasurementError(f"benches/rig.inc has no line {line.strip()!r} to take from it")
+            raise MeasurementError(f"benches/rig.inc has no line {line.strip()}, which the harness replaces")
         fixture = fixture.replace(line, "")
     return harness + fixture
 

@@ -25,10 +25,10 @@ def preamble(kit):
     config = tomllib.loads(CONFIG.read_text())
     library = kit / "sky130A/libs.tech/combined/sky130.lib.spice"
     cells = [ROOT / config["library"]["schematic"].format(cell=cell) for cell in config["library"]["cells"]]
-    cells = [DEAD if path.stem == "bias_gen" else path for path in cells]
+    cells = [DEAD if path.stem == "bias_gen" else path for path in cells] + [ROOT / path for path in config["spice"].get("include", [])]
     assert DEAD in cells, f"no bias_gen among the cells of {CONFIG.name}"
     lines = [f'.lib "{library}" tt', f".option {config['spice']['options']}", f".param vdd={VDD}",
-             *(f'.include "{path}"' for path in [*cells, bench.KIT_CELLS, ROOT / "blocks/pelwideband.spice", bench.DECKS / "die.inc"])]
+             *(spice.include(path) for path in [*cells, bench.KIT_CELLS, ROOT / "blocks/pelwideband.spice", bench.DECKS / "die.inc"])]
     return "* preamble.inc  tt models, the blocks' schematics and a dead bias_gen\n" + "\n".join(lines) + "\n"
 
 
