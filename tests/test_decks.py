@@ -93,7 +93,7 @@ def spaced_context(tmp_path, monkeypatch):
         path.write_text(text)
     folder = tmp_path / "run folder" / "amp tt"
     for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", models), ("SIGNOFF_NETLIST", cells),
-                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27")):
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27"), ("SIGNOFF_CORNER", "tt")):
         monkeypatch.setenv(name, str(value))
     return bench.Context()
 
@@ -105,9 +105,11 @@ def test_deck_in_folders_with_spaces(tmp_path, monkeypatch):
     context = spaced_context(tmp_path, monkeypatch)
     context.folder.mkdir(parents=True)
     context.write_preamble()
-    preamble = (context.folder / "preamble.inc").read_text()
-    assert f'.include "{context.netlist}"' in preamble.splitlines()
-    deck = ('divider through the preamble\n.include "preamble.inc"\nV1 a 0 4\nX1 a b 0 divider\n'
+    preamble = (context.folder / "preamble.inc").read_text().splitlines()
+    assert f'.include "{context.netlist}"' in preamble
+    # the preamble's models and cells lines; its top and fixture need the IP's cells
+    lines = "\n".join(line for line in preamble if str(context.header) in line or str(context.netlist) in line)
+    deck = (f'divider through the preamble\n{lines}\nV1 a 0 4\nX1 a b 0 divider\n'
             '.control\nop\necho "vmid = $&v(b)"\n.endc\n.end\n')
     figures = spice.values(spice.run(deck, context.folder, "divider"))
     assert figures["vmid"] == pytest.approx(3.0, rel=1e-9)      # 4 V x 3k / (1k + 3k)
