@@ -32,6 +32,9 @@ def read_wrdata(path, names):
     columns = 1 + len(names)
     if len(header) != columns or header[0].lower() != "time":
         raise MeasurementError(f"{path}: garbled header, {len(header)} names where time and {len(names)} vectors were written")
+    wrong = [(found, name) for found, name in zip(header[1:], names) if found.lower() not in (name.lower(), f"v({name.lower()})")]
+    if wrong:
+        raise MeasurementError(f"{path}: the record holds {wrong[0][0]} where {wrong[0][1]} was expected")
     if lines[-1].strip():
         raise MeasurementError(f"{path}: truncated, last line has no end of line")
     rows = []

@@ -186,6 +186,13 @@ def test_read_wrdata_garbled(wrfile, garble):
         waves.read_wrdata(wrfile, NAMES)
 
 
+def test_read_wrdata_names_in_their_order(wrfile):
+    with pytest.raises(MeasurementError, match="v\\(a\\) where b"):
+        waves.read_wrdata(wrfile, ["b", "a", "power"])
+    with pytest.raises(MeasurementError, match="power where rail"):
+        waves.read_wrdata(wrfile, ["a", "b", "rail"])
+
+
 def test_read_wrdata_fewer_names_than_written(wrfile):
     with pytest.raises(MeasurementError, match="header"):
         waves.read_wrdata(wrfile, NAMES[:2])
