@@ -32,16 +32,26 @@ the schematics, the extracted layout or the model.
 ::
 
     RFIN -CB-LG-+-G1 [stage1: M1 lvt 480 um, replica pair M1/8]  D1 -CC- G2 [stage2: M2/M3 cascode]  D2 -CO- RFOUT
-                S1 -LS- VSS      RL (PK1) LPK to VDD                     RD || LD || CD to VDD
-    [bias_gen: beta multiplier, RB of RL's unit] -> I0, 10 uA
+                S1 -LS- VSSLS    RL (PK1) LPK to VDD1                    RD || LD || CD to VDD2, source on VSS2
+    [bias_gen: beta multiplier, RB of RL's unit] -> I0, 10 uA                          (bias and logic: VDDA, VSSA)
        -> [trim_dac: I = I0 (0.40 + 0.04 code)] -> MB1 (M1/48), MB2/MB3 (M2/32), tail diode (MT/24)
     VREF 1.2 V -> [ref_divider: 6 + 7 + 6 units, swap quad] -> VIP/VIN -> replica -> VRP/VRN
                                                            -> VKP/VKN ----------------> [comparator] -> CMP
-    CLK 10 MHz, RST_N -> [sar_fsm] <- CMP -> CODE[4:0], SWAP, DONE;  OVR, OVR_WORD[5:0]
+    CLK 10 MHz, RST_N -> [sar_fsm] <- CMP -> CODE[4:0], SWAP, DONE, RAIL;  OVR, OVR_WORD[5:0]
 
 The blocks are hand-written SPICE subcircuits in ``blocks/`` and the state
 machine is ``rtl/sar_fsm.sv``. The inductors LG (2.5 nH), LS (0.5 nH), LPK
-(4 nH) and LD (1 nH) are off-core, modelled with Q = 8 at 3 GHz.
+(4 nH) and LD (1 nH) are off-core, modelled with Q = 8 at 3 GHz. LG and LS
+are the whole gate and source inductances to the board: in a package, the
+RFIN bond wire and the down-bonds of VSSLS are part of them (section 7).
+
+The IP has three supplies and three grounds, each on pins of its own, so that
+no ground wire carries the signal currents of both stages. VDD1 feeds stage
+1's load and replica, VDD2 stage 2's load, and VDDA the bias, the DAC, the
+divider, the comparator and the code buffers. VSSLS is LS's return alone,
+VSS2 carries stage 2's source and decoupling, and VSSA the rest, stage 1's
+substrate among it. Each supply is decoupled on chip by a MOS capacitor
+behind a damping resistor.
 
 3. Ports
 --------
@@ -81,10 +91,15 @@ ports.
      - out
      - CMOS
      - comparator output, 1 when the replica's gain reads high
-   * - VDD, VSS
+   * - VDD1, VDD2, VDDA
      - supply
      - 1.62-1.98 V
-     -
+     - stage 1, stage 2, and the bias and logic; about 8, 4 and 0.9 mA at tt
+   * - VSSLS, VSS2, VSSA
+     - ground
+     - 0 V
+     - LS's return, stage 2's source, and the rest; each on down-bonds of
+       its own to the board's ground
    * - clk, rst_n
      - in
      - CMOS
@@ -98,6 +113,12 @@ ports.
      - out
      - CMOS
      - high once the search has settled
+   * - rail
+     - out
+     - CMOS
+     - high with done when either pass of the search ended at code 0 or 31,
+       as a dead or saturated bias gives; low in reset, under override and
+       during a search
 
 4. Operating conditions
 -----------------------
