@@ -5,7 +5,8 @@ kick: ring at RFOUT after a current kick into each ground group, in the package
 * Run by pelwideband.bench for the bench kick, at a fixed code. A 1 mA,
 * 100 ps pulse from the board into one die ground group at 1 ns, with RFIN
 * shorted at the board and with RFIN open; RFOUT into 50 ohm. Each run
-* starts from the operating point and records v(rfout) for 56 ns into
+* starts from the operating point and records v(rfout) for 56 ns, in steps
+* of 20 ps at most (70 a period of the 0.7 GHz ring once seen), into
 * kick_GROUP_RFIN.dat, GROUP one of vssls, vss2, vssa and RFIN short or open.
 *
 * Written by the bench into the run folder:
@@ -62,7 +63,7 @@ foreach group 1 2 3
       set short = open
     end
     reset
-    tran 5p 56n 0 5p
+    tran 10p 56n 0 20p
     wrdata kick_{$name}_{$short}.dat v(rfout)
   end
 end

@@ -16,19 +16,26 @@ the gain at the other.
 
 ```
  RFIN -CB-LG-+-G1 [stage1: M1 lvt 480 um]  D1 -CC- G2 [stage2: M2/M3 cascode]  D2 -CO- RFOUT
-             S1 -LS- VSS   RL (PK1) LPK VDD        RD || LD || CD to VDD
- [bias_gen: beta multiplier, RB of RL's unit] -> I0 10 uA sink
+             S1 -LS- VSSLS   RL (PK1) LPK VDD1           RD || LD || CD to VDD2, source on VSS2
+ [bias_gen: beta multiplier, RB of RL's unit] -> I0 10 uA sink               (bias and logic on VDDA, VSSA)
    -> [trim_dac: I = I0 (0.40 + 0.04 code), PMOS cascode bank]
         -> MB1 under cascode MCB at D1's copy -> VB1 -RB1- G1
         -> MB2/MB3 stack -> VB2, VC2;  tail diode -> ITAIL
  VREF 1.2 V -> [ref_divider: 6+7+6 units, swap quad] -> VIP/VIN -> [replica pair in stage1] -> VRP/VRN
                                                      -> VKP/VKN --------------------------> [comparator] -> CMP
- CLK 10 MHz, RST_N -> [sar_fsm.sv] <- CMP  -> CODE[4:0], SWAP, DONE;  OVR, OVR_WORD[5:0]
+ CLK 10 MHz, RST_N -> [sar_fsm.sv] <- CMP  -> CODE[4:0], SWAP, DONE, RAIL;  OVR, OVR_WORD[5:0]
 ```
 
 Each analog block is one hand-written SPICE subcircuit in `blocks/`, with the
 reason for each size beside the device. The inductors are lumped models with
-Q = 8 at 3 GHz (`blocks/ind_q8.spice`) and sit outside the drawn core. The
+Q = 8 at 3 GHz (`blocks/ind_q8.spice`, given to signoff through its
+spice.include since the kit has none) and sit outside the drawn core. LG and
+LS are the whole gate and source inductances to the board; in a package the
+RFIN bond wire and LS's down-bonds are part of them. The IP has three
+supplies (VDD1 for stage 1, VDD2 for stage 2, VDDA for the bias and logic) and
+three grounds (VSSLS for LS's return alone, VSS2 for stage 2, VSSA for the
+rest), each on pins of its own, with a damped MOS decoupling capacitor a
+supply. The
 state machine is `rtl/sar_fsm.sv`; in ngspice it runs in Icarus through
 d_cosim, with kit buffers on every digital line. stage1, stage2 and trim_dac
 are drawn in Magic (section 5); bias_gen, ref_divider and the comparator are
@@ -116,11 +123,15 @@ The analog top `pelwideband` has the following ports.
 | CODE4..CODE0 | in | CMOS | bias code from the state machine |
 | SWAP | in | CMOS | swaps both divider steps for the second pass |
 | CMP | out | CMOS | comparator output, 1 when the replica gain is high |
-| VDD, VSS | supply | 1.62-1.98 V | |
+| VDD1, VDD2, VDDA | supply | 1.62-1.98 V | stage 1, stage 2, and the bias and logic |
+| VSSLS, VSS2, VSSA | ground | 0 V | LS's return, stage 2's source, and the rest, each on down-bonds of its own |
 
 The state machine's ports are clk, rst_n, cmp, ovr and ovr_word[5:0] in, and
-code[4:0], swap and done out. While ovr is high, code and swap follow
+code[4:0], swap, done and rail out. While ovr is high, code and swap follow
 ovr_word (bit 5 is swap) and done is low; the search restarts when ovr falls.
+rail rises with done when either pass of the search ended at code 0 or 31,
+which is what a dead or saturated bias gives (with I0 held off the search ends
+at code 31); a host should treat such a part as not calibrated.
 
 ## 4. Calibration
 
@@ -170,14 +181,14 @@ kit's sky130_fd_sc_hd library, Python 3.11 with the packages of
 `signoff`, which judges every row of the
 specification at every corner. Only a run whose last line reads SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that everything that failed is on the
-pending list.
+pending list. The project is under the Apache License 2.0 (`LICENSE`).
 
 ## 7. Use
 
 Three commands do all the set-up on a fresh machine.
 
 ```
-make extracted   # the drawn leaves, extracted by signoff, fingers merged
+make extracted   # the drawn leaves, extracted by signoff, fingers merged as the schematic splits them
 make sim         # the whole-IP transient at tt: power-up, calibration, 3 GHz tone; prints code and gain
 make test        # the measurement and logic tests (pytest)
 ```
@@ -197,7 +208,7 @@ sign-off run, all outside CI.
 | layout/ | the Magic scripts of the drawn leaves and the script that renders them |
 | rtl/ | the state machine and its d_cosim wrapper |
 | flow/ | the stock OpenROAD flow's configuration for the state machine |
-| benches/ | ngspice benches, the decks of the command benches, and the state machine's SystemVerilog benches |
+| benches/ | ngspice benches, the decks of the command benches, the die and package fixtures, and the state machine's SystemVerilog benches |
 | pelwideband/ | measurement code, the model and its fit, the finger merge and the command benches |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | studies/ | configurations of the crossings, the mismatch study and the model sweeps |
