@@ -43,70 +43,89 @@ not drawn yet and are simulated from their schematics.
 
 ## 2. Results
 
-The figures below come from the benches of `signoff/pelwideband.toml`; the
-datasheet, doc/datasheet.rst, gives them in full with the corner figures, the
-model, the sweeps, the logic and the layout, and its main table is this one.
-The column "extracted" is the sign-off run of revision ed6b292 (`signoff run
-signoff/pelwideband.toml`), in which stage1, stage2 and trim_dac are their
-extracted layouts (capacitance only, parallel fingers merged by `make
-extracted`) and the other blocks their schematics; `.ci/run` makes the same
-run on a clean clone and writes its tables to
-`build/signoff/pelwideband/spec/table.md` and `values.csv`. The column
-"schematic" is `signoff sim signoff/pelwideband.toml amp noise cal whole drift
-biasloop p1db --schematic --samples 0` on revision 7ce52d5, whose blocks,
-layout scripts and state machine are those of this revision. The comparator
-offset, the mismatch rows, the model and the logic are run only in the
-sign-off.
+The figures below come from the sign-off run of revision eb710a4 (`signoff
+run signoff/pelwideband.toml`, made by `.ci/run` on a clean clone, which
+writes its tables to `build/signoff/pelwideband/spec/table.md` and
+`values.csv`); the datasheet, doc/datasheet.rst, gives them in full. In that
+run stage1, stage2 and trim_dac are their extracted layouts (capacitance only,
+parallel fingers merged as the schematic splits them by `make extracted`),
+and bias_gen, ref_divider and the comparator their schematics, since they are
+not drawn yet; signoff's table therefore marks every row of the IP "measured
+on the schematic", which here means that at least one of those three leaves
+is a schematic. The later commits of this revision change no circuit.
+
+The verdict of that run is SIGNOFF OPEN: every row is met except the goal on
+the trimmed spread (s21_3g_trim_spread_db), which stands in `signoff/pending`
+with its reason; the four planted faults are caught, and stage1, stage2 and
+trim_dac each reach SIGNOFF PASS in their own configurations.
 
 The table gives the worst value over the corners tt (1.8 V, 27 C), ss_hot
 (1.62 V, 105 C, res/cap high), ss_cold (1.62 V, -40 C, res/cap high) and
-ff_cold (1.98 V, -40 C, res/cap low), with the corner where it falls.
+ff_cold (1.98 V, -40 C, res/cap low), with the corner where it falls. The die
+rows hold every supply pin on the bench's supply and every ground on its
+ground; the package rows put the IP in the package of section 3.
 
-| Row | Limit | Schematic (signoff sim --schematic, 7ce52d5) | Extracted (signoff run, ed6b292) | At |
-|---|---|---|---|---|
-| S21, 2.0-4.0 GHz, after calibration | >= 9 dB | 12.71 dB | 11.09 dB | ss_hot |
-| S11, 2.0-4.0 GHz | <= -5 dB | -6.16 dB | -7.32 dB | ff_cold |
-| NF, 2.0-4.0 GHz, .noise | <= 5.5 dB | 3.19 dB | 3.67 dB | ss_hot |
-| Rollett K, 0.1-20 GHz, codes cal/0/31 | > 1 | 35.5 | 37.0 | ff_cold |
-| abs(Delta), 0.1-20 GHz | < 1 | 0.986 | 0.986 | ff_cold |
-| Bias loop phase margin, codes 0/12/31 | >= 60 deg | 78.5 deg | 77.5 deg | ff_cold |
-| I0 generator start-up, 1 us and 100 us ramps | <= 1 us | - | 0.005 us | ss_cold |
-| Calibration cycles after reset release | <= 40 | 26 | 26 | all |
-| Code error against the 32-code sweep | <= 2 LSB | 1 LSB | 1 LSB | tt, ss_cold |
-| Code error under mismatch, 20 samples at tt | <= 2 LSB | - | 1 LSB | tt |
-| Cycles and code error after an OVR exit | <= 40, <= 2 LSB | 28, 1 LSB | 28, 1 LSB | all, tt |
-| Comparator offset sigma, 30 samples | <= 1.5 mV | - | 0.82 mV | tt |
-| Supply power after calibration | <= 30 mW at tt | 21.7 mW | 21.7 mW | tt |
-| Whole IP: calibration then 3 GHz gain (whole_tt) | >= 9 dB | 15.89 dB | 14.54 dB | tt |
-| Whole IP at every corner (whole) | >= 9 dB | 14.22 dB | 12.78 dB | ss_hot |
-| Code held from one temperature end, S21 at the other (drift_s21) | >= 9 dB | 13.03 dB | 11.41 dB | ss_cold |
-| Trimmed S21 at 3 GHz, spread from tt (goal) | <= 1.5 dB | 1.70 dB, unmet | 1.78 dB, unmet | ff_cold, ss_hot |
-| Untrimmed S21 at 3 GHz, spread (printed) | - | 1.65 dB | 1.75 dB | ss_hot |
-| Input P1dB at 3 GHz (stretch) | >= -18 dBm | -20.1 dBm, unmet | -19.1 dBm, unmet | tt |
-| S11 stretch | <= -10 dB | -6.16 dB, unmet | -7.32 dB, unmet | ff_cold |
-| Model S21 at 3 GHz against the transistors (model_s21_3g) | <= 0.5 dB | - | 0.025 dB | ss_hot |
-| Model's code against the search's (model_code) | <= 1 LSB | - | 0 | all |
-| SAR FSM bench: failed checks of 165 (fsm_bench) | 0 | - | 0 | - |
-| SAR FSM reset test: unknown outputs (fsm_reset) | 0 | - | 0 | - |
-| SAR FSM after the stock OpenROAD flow: setup / hold slack, slow and fast, 5 % derate | >= 0 ns | - | 77.48 / 0.153 ns | - |
-| SAR FSM after the flow: routing violations (fsm_route) | 0 | - | 0 | - |
+| Row | Limit | Sign-off run, eb710a4 | At |
+|---|---|---|---|
+| S21, 2.0-4.0 GHz, after calibration | >= 9 dB | 10.72 dB | ss_hot |
+| S11, 2.0-4.0 GHz | <= -5 dB | -7.35 dB | ff_cold |
+| NF, 2.0-4.0 GHz, .noise | <= 5.5 dB | 3.75 dB | ss_hot |
+| Rollett K, 0.1-20 GHz, codes cal/0/31 | > 1 | 41.6 | ff_cold |
+| abs(Delta), 0.1-20 GHz | < 1 | 0.986 | ff_cold |
+| Bias loop phase margin, codes 0/12/31 | >= 60 deg | 77.5 deg | ff_cold |
+| I0 generator start-up, 1 us and 100 us ramps | <= 1 us | 0.005 us | ss_cold |
+| Calibration cycles after reset release | <= 40 | 26 | all |
+| Code error against the 32-code sweep | <= 2 LSB | 1 LSB | tt, ss_cold |
+| Code error under mismatch, 20 samples at tt | <= 2 LSB | 2 LSB | tt |
+| Cycles and code error after an OVR exit | <= 40, <= 2 LSB | 28, 1 LSB | all, tt |
+| Comparator offset sigma, 30 samples | <= 1.5 mV | 0.82 mV | tt |
+| Supply power after calibration, all supplies | <= 30 mW at tt | 21.7 mW | tt |
+| Whole IP: calibration then 3 GHz gain (whole_tt) | >= 9 dB | 14.29 dB | tt |
+| Whole IP at every corner (whole) | >= 9 dB | 12.48 dB | ss_hot |
+| Code held from one temperature end, S21 at the other (drift_s21) | >= 9 dB | 11.05 dB | ss_cold |
+| Trimmed S21 at 3 GHz, spread from tt (goal) | <= 1.5 dB | +1.82 dB (ff_cold) and -1.81 dB (ss_hot), unmet | ff_cold, ss_hot |
+| Untrimmed S21 at 3 GHz, spread (printed) | - | 1.79 dB | ss_hot |
+| Input P1dB at 3 GHz (stretch) | >= -18 dBm | -19.0 dBm, unmet | tt |
+| S11 stretch | <= -10 dB | -7.35 dB, unmet | ff_cold |
+| Model S21 at 3 GHz against the transistors (model_s21_3g) | <= 0.5 dB | 0.090 dB | tt |
+| Model's code against the search's (model_code) | <= 1 LSB | 0 | all |
+| In the package: Rollett K, 0.1-20 GHz, codes cal/0/31 (package_k) | >= 1.2 | 1.77 | ff_cold |
+| In the package: abs(Delta) (package_delta) | < 1 | 0.984 | ff_cold |
+| In the package: S21, 2.0-4.0 GHz (package_s21) | >= 9 dB | 9.55 dB | ss_hot |
+| In the package: S11, 2.0-4.0 GHz (package_s11) | <= -5 dB | -6.64 dB | ff_cold |
+| In the package: NF, 2.0-4.0 GHz (package_nf) | <= 5.5 dB | 3.83 dB | ss_hot |
+| In the package: largest Q of a supply resonance, 0.1-20 GHz (package_supply_q) | <= 2 | 1.39 | ff_cold |
+| In the package: ring 50 ns after a ground kick, of its peak (kick_ring) | <= 1 % | 3e-5 % | ff_cold |
+| SAR FSM bench: failed checks of 257 (fsm_bench) | 0 | 0 | - |
+| SAR FSM reset test: unknown outputs (fsm_reset) | 0 | 0 | - |
+| SAR FSM after the stock OpenROAD flow: setup / hold slack, slow and fast, 5 % derate | >= 0 ns | 77.35 / 0.157 ns | - |
+| SAR FSM after the flow: routing violations (fsm_route) | 0 | 0 | - |
 
-In that run the calibrated codes are 11 at tt and ss_hot and 12 at
-ss_cold and ff_cold, and S21 at 3 GHz after calibration is 14.60, 12.84,
-13.94 and 16.39 dB. The gain is flat over the band: S21 at 2 GHz less S21 at
-4 GHz is 0.40 dB at tt and at most 0.65 dB at the corners. The supply power is
-14.3 to 26.6 mW over the corners. Under mismatch (10 samples at tt, extracted,
-`make mismatch`) the trimmed S21 at 3 GHz spreads from 14.15 to 15.36 dB. At
-the crossings of the corners (`make crossings`) every block works and the IP's
-rows hold; the figures are in doc/crossings.rst.
+In that run the calibrated codes are 11 at tt and ss_hot and 12 at ss_cold
+and ff_cold, the same in the package, and S21 at 3 GHz after calibration is
+14.36, 12.55, 13.67 and 16.17 dB on the die. The gain is flat over the band
+on the die: S21 at 2 GHz less S21 at 4 GHz is 0.42 dB at tt and at most
+0.71 dB at the corners. The supply power is 14.3 to 26.6 mW over the corners.
+The margins of the band rows are 1.72 dB of S21 and 2.35 dB of S11 on the
+die, and 0.55 dB of S21 and 1.64 dB of S11 in the package. The bottom plates
+of CB, CC and CO, new in this revision, take 0.30 to 0.37 dB off the die's
+S21 at 4 GHz and widen the trimmed spread from 1.78 to 1.82 dB.
+
+Under mismatch (10 samples at tt, extracted, `make mismatch` on revision
+7ce52d5, before the package's top) the trimmed S21 at 3 GHz spread from 14.15
+to 15.36 dB. At the crossings of the corners (`make crossings`, same
+revision) every block worked and the IP's rows held; the figures are in
+doc/crossings.rst. Neither study has been run on this revision's top.
 
 The model, `pelwideband/model.py`, holds the amplifier's equations and is
 fitted at each process from the block runs of `benches/model_grid.sp`; it
-finds the calibrated code itself and gives S21 at 3 GHz within 0.025 dB of
-the transistors at the four corners and at tt, 105 C. On the model (`make
-sweeps`, doc/sweeps.rst), calibration over 1.62-1.98 V and -40 to 105 C at the
-tt, ss, ff, sf and fs processes lands on codes 9 to 16 with S21 at 3 GHz of
-12.86 dB at least.
+finds the calibrated code itself and gives S21 at 3 GHz within 0.09 dB of the
+transistors at the four corners and at tt, 105 C (0.025 dB before this
+revision; the model does not hold the new MIM plates on RFIN and RFOUT). On
+the model (`make
+sweeps` on revision ed6b292, doc/sweeps.rst), calibration over 1.62-1.98 V
+and -40 to 105 C at the tt, ss, ff, sf and fs processes landed on codes 9 to
+16 with S21 at 3 GHz of 12.86 dB at least.
 
 A row of the specification that is not met, or whose part is not built yet,
 is listed in `signoff/pending` with its reason, and `.ci/run` prints that list.
@@ -132,6 +151,16 @@ ovr_word (bit 5 is swap) and done is low; the search restarts when ovr falls.
 rail rises with done when either pass of the search ended at code 0 or 31,
 which is what a dead or saturated bias gives (with I0 held off the search ends
 at code 31); a host should treat such a part as not calibrated.
+
+The IP is meant for a package with bond wires and down-bonds, which
+`benches/package.inc` models: every signal, logic and supply pin through one
+bond wire of 1 nH (Q 20 at 3 GHz) and a 150 fF pad, and the grounds through
+down-bonds of 0.5 nH (Q 20), four for VSS2, two for VSSLS and two for VSSA.
+RFIN's bond wire is part of LG (1.5 nH on chip) and the two VSSLS down-bonds
+part of LS (0.25 nH on chip). The supplies need no other decoupling than the
+IP's own; their resonance with the wires stays below a Q of 1.4. With wires of
+0.5 and 1.5 nH, K at tt is 2.15 and 1.97 (1.82 at 1 nH). Stage 2's source
+must not share a down-bond with LS: joined to VSSLS, K falls to -8.7 to -77.
 
 ## 4. Calibration
 
@@ -162,10 +191,12 @@ LVS match and one row on the leaf alone, simulated on its extracted netlist.
 | Leaf | Floor plan | Area | Own row, extracted, over its 3 corners |
 |---|---|---|---|
 | stage1 | M1 in groups of 12 fingers with the replica halves about the centre, dummies and one guard ring; RL and RS interleaved in one array; MT and RB1 beside | 2267 um2 | gm_r RS 2.68 to 2.76, within 2.0-4.0 |
-| stage2 | M2 and M3 as one cascode array with dummies and a guard ring; RD in one array; CD, CC2 and RB2 beside | 3643 um2 | S21 at 3 GHz 4.57 to 6.33 dB, at least 3.8 dB |
+| stage2 | M2 and M3 as one cascode array with dummies and a guard ring; RD in one array; CD, CC2 and RB2 beside; the whole cell under the substrate marker, so that VSS2 stays its own net in the top | 3930 um2 | S21 at 3 GHz 4.57 to 6.33 dB, at least 3.8 dB |
 | trim_dac | DAC units in one common-centroid array; bank, mirrors and MB1/MCB/MCD together; the string in one array; MIMs at the edge | 19321 um2 | INL 0.09 to 0.44 LSB, at most 0.5 LSB |
 
-The drawn core is 0.025 mm2 without the inductors and the top's MIMs. The
+The drawn core is 0.026 mm2 without the inductors, the top's MIMs and the
+decoupling (8400 um2 of MOS gate, not drawn yet). The figures of
+the table are from the leaves' sign-off runs of revision eb710a4. The
 pictures below are rendered from the GDS by `layout/render.py`.
 
 ![stage1](doc/layout_stage1.png)
