@@ -59,9 +59,10 @@ XME2  VSS2 DE2  VSS2 VSS2 sky130_fd_pr__nfet_01v8 L=2 W=2400 nf=600 AD=348 AS=34
 XREA  VDDA DEA  sky130_fd_pr__res_generic_po w=4 l=1 ; ~12 ohm
 XMEA  VSSA DEA  VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=600 nf=150 AD=87 AS=88.16 PD=643.5 PS=652.08 ; ~10 pF, 150 x 4/2 um
 
-* substrate under the undrawn MIMs, from the kit's metal3 and metal4 rules
-* (area and perimeter capacitance to substrate), each MIM a 2 x 2 array of
-* 27.5 um units as the kit's generator draws it (30 um at most a unit):
+* substrate under the undrawn MIMs, from the SKY130 Magic technology file
+* (section extract, style ngspice: metal3 and metal4 area and perimeter
+* capacitance to substrate), as Magic extracts each MIM drawn by the kit's
+* generator as a 2 x 2 array of 27.5 um units (30 um at most a unit):
 * 55 fF under the bottom plate, 7 fF under the top plate's landing
 CPCBB RFIN  VSSA 55f
 CPCBT A1    VSSA 7f

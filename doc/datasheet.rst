@@ -175,7 +175,7 @@ results, and DONE rises 26 cycles (2.6 us) after reset release. While OVR is
 high the code and SWAP follow OVR_WORD and DONE is low; when OVR falls the
 search runs again and DONE rises 28 cycles after the fall.
 
-The calibration figures below come from the cal bench of the sign-off run of revision ed6b292 (``signoff run signoff/pelwideband.toml``, extracted leaves): one
+The calibration figures below come from the cal bench of the sign-off run of revision eb710a4 (``signoff run signoff/pelwideband.toml``, extracted leaves): one
 transient a corner, power-up, search, then an override sweep of all 64 words
 and an OVR exit. The code error is taken against the best code of the 32-code
 sweep; the supply power is measured after calibration.
@@ -216,139 +216,123 @@ sweep; the supply power is measured after calibration.
      - 26.6 mW
 
 Under mismatch (20 samples at tt, 5 at ss_cold and ff_cold) the search takes
-26 cycles in every sample and the code stays within 1 LSB of the sweep's best;
-the codes spread from 10 to 16. The comparator's offset sigma over 30 samples
-is 0.82 mV.
+26 cycles in every sample and the code stays within 2 LSB of the sweep's best
+(2 LSB in one sample at tt, at most 1 LSB in the others); the codes spread
+from 10 to 16. The comparator's offset sigma over 30 samples is 0.82 mV.
+Every figure of this table is unchanged from the run before the package's top.
+
+A search that ends with either pass at code 0 or 31 raises rail with done. A
+dead reference gives that: with bias_gen's I0 held off, the transistor IP at
+tt ends at code 31 with done and rail high 26 cycles after reset release
+(``tests/test_dead_bias.py``). A host should read rail at done and treat a
+part that raises it as not calibrated.
 
 6. Electrical characteristics
 -----------------------------
 
 The table gives each row of the specification with its worst value over the
-four corners and the corner where it falls. The column "extracted" is the sign-off run of revision ed6b292 (``signoff run signoff/pelwideband.toml``, extracted leaves), in
-which stage1, stage2 and trim_dac are their extracted layouts (capacitance
-only, parallel fingers merged) and bias_gen, ref_divider and the comparator
-their schematics. The column "schematic" is ``signoff sim
-signoff/pelwideband.toml amp noise cal whole drift biasloop p1db --schematic
---samples 0`` on revision 7ce52d5, whose blocks, layout scripts and state
-machine are those of this revision; the samples rows were not run on the
-schematics.
+four corners and the corner where it falls, from the sign-off run of revision eb710a4 (``signoff run signoff/pelwideband.toml``, extracted leaves). In
+that run stage1, stage2 and trim_dac are their extracted layouts
+(capacitance only, parallel fingers merged as the schematic splits them) and
+bias_gen, ref_divider and the comparator their schematics, so signoff's table
+marks the rows "on the schematic". The die benches hold every supply pin on
+the bench's supply and every ground pin on its ground; section 7 gives the
+IP in its package.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 14 14 14 18
+   :widths: 44 16 22 18
 
    * - Row
      - Limit
-     - Schematic (signoff sim --schematic, 7ce52d5)
-     - Extracted (signoff run, ed6b292)
+     - Sign-off run, eb710a4
      - Worst at
    * - S21, 2.0-4.0 GHz, after calibration
      - >= 9 dB
-     - 12.71 dB
-     - 11.09 dB
+     - 10.72 dB
      - ss_hot
    * - S11, 2.0-4.0 GHz
      - <= -5 dB
-     - -6.16 dB
-     - -7.32 dB
+     - -7.35 dB
      - ff_cold
    * - NF, 2.0-4.0 GHz, .noise
      - <= 5.5 dB
-     - 3.19 dB
-     - 3.67 dB
+     - 3.75 dB
      - ss_hot
    * - Rollett K, 0.1-20 GHz, calibrated code and codes 0, 31
      - > 1
-     - 35.5
-     - 37.0
+     - 41.6
      - ff_cold
    * - abs(Delta), 0.1-20 GHz
      - < 1
      - 0.986
-     - 0.986
      - ff_cold
    * - Bias loop phase margin, codes 0, 12, 31
      - >= 60 deg
-     - 78.5 deg
      - 77.5 deg
      - ff_cold
    * - I0 generator start-up, 1 us and 100 us ramps
      - <= 1 us
-     - -
      - 0.005 us
      - ss_cold
    * - Calibration cycles after reset release
      - <= 40
      - 26
-     - 26
      - all
    * - Code error against the 32-code sweep
      - <= 2 LSB
      - 1 LSB
-     - 1 LSB
      - tt, ss_cold
    * - Cycles and code error under mismatch, 20 samples at tt
      - <= 40, <= 2 LSB
-     - -
-     - 26, 1 LSB
+     - 26, 2 LSB
      - tt
    * - Cycles and code error after an OVR exit
      - <= 40, <= 2 LSB
      - 28, 1 LSB
-     - 28, 1 LSB
      - all, tt
    * - Comparator offset sigma, 30 samples
      - <= 1.5 mV
-     - -
      - 0.82 mV
      - tt
-   * - Supply power after calibration
+   * - Supply power after calibration, all supplies
      - <= 30 mW at tt
-     - 21.7 mW
      - 21.7 mW
      - tt
    * - Whole IP, one transient: calibration, then 3 GHz gain (whole_tt)
      - >= 9 dB
-     - 15.89 dB
-     - 14.54 dB
+     - 14.29 dB
      - tt
    * - Whole IP at every corner (whole)
      - >= 9 dB
-     - 14.22 dB
-     - 12.78 dB
+     - 12.48 dB
      - ss_hot
    * - Code held from one temperature end, S21 at the other (drift_s21)
      - >= 9 dB
-     - 13.03 dB
-     - 11.41 dB
+     - 11.05 dB
      - ss_cold
    * - Model S21 at 3 GHz against the transistors (model_s21_3g)
      - <= 0.5 dB
-     - -
-     - 0.025 dB
-     - ss_hot
+     - 0.090 dB
+     - tt
    * - Model's code against the search's (model_code)
      - <= 1 LSB
-     - -
      - 0
      - all
    * - Trimmed S21 at 3 GHz, spread from tt (goal)
      - <= 1.5 dB
-     - 1.70 dB, unmet
-     - 1.78 dB, unmet
-     - ss_hot
+     - +1.82 dB and -1.81 dB, unmet
+     - ff_cold, ss_hot
    * - Input P1dB at 3 GHz (stretch)
      - >= -18 dBm
-     - -20.1 dBm, unmet
-     - -19.1 dBm, unmet
+     - -19.0 dBm, unmet
      - tt
    * - S11 (stretch)
      - <= -10 dB
-     - -6.16 dB, unmet
-     - -7.32 dB, unmet
+     - -7.35 dB, unmet
      - ff_cold
 
-The same run at each corner, extracted leaves:
+The same run at each corner, extracted leaves, on the die:
 
 .. list-table::
    :header-rows: 1
@@ -365,40 +349,40 @@ The same run at each corner, extracted leaves:
      - 12
      - 12
    * - S21 least, 2.0-4.0 GHz, dB
-     - 13.00
-     - 11.09
-     - 12.14
-     - 14.82
+     - 12.70
+     - 10.72
+     - 11.79
+     - 14.58
    * - S21 at 2 / 3 / 4 GHz, dB
-     - 13.41 / 14.60 / 13.00
-     - 11.58 / 12.84 / 11.09
-     - 12.79 / 13.94 / 12.14
-     - 15.16 / 16.39 / 14.82
+     - 13.12 / 14.36 / 12.70
+     - 11.26 / 12.55 / 10.72
+     - 12.50 / 13.67 / 11.79
+     - 14.90 / 16.17 / 14.58
    * - S21 at 3 GHz at the reset code 12, dB
-     - 14.91
-     - 13.16
-     - 13.94
-     - 16.39
+     - 14.66
+     - 12.88
+     - 13.67
+     - 16.17
    * - S11 most, 2.0-4.0 GHz, dB
-     - -7.90
-     - -7.87
-     - -8.54
-     - -7.32
+     - -7.83
+     - -7.67
+     - -8.37
+     - -7.35
    * - NF most, 2.0-4.0 GHz, dB
-     - 2.50
-     - 3.67
-     - 2.14
-     - 1.64
+     - 2.54
+     - 3.75
+     - 2.19
+     - 1.66
    * - Rollett K least; abs(Delta) most
-     - 53.0; 0.985
-     - 84.7; 0.985
-     - 78.9; 0.984
-     - 37.0; 0.986
+     - 59.5; 0.985
+     - 95.3; 0.985
+     - 88.9; 0.984
+     - 41.6; 0.986
    * - Whole IP, 3 GHz gain, dB
-     - 14.54
-     - 12.78
-     - 13.87
-     - 16.32
+     - 14.29
+     - 12.48
+     - 13.60
+     - 16.11
    * - Supply power, mW
      - 21.7
      - 18.4
@@ -415,9 +399,16 @@ The same run at each corner, extracted leaves:
      - 1.19
      - 1.16
 
-The gain is flat over the band: S21 at 2 GHz less S21 at 4 GHz is 0.40 dB at
-tt and at most 0.65 dB. Input P1dB at 3 GHz is -19.1 dBm at tt (p1db bench,
-stepped tones); the stretch row asks -18 dBm.
+The gain is flat over the band: S21 at 2 GHz less S21 at 4 GHz is 0.42 dB at
+tt and at most 0.71 dB. Input P1dB at 3 GHz is -19.0 dBm at tt (p1db bench,
+stepped tones); the stretch row asks -18 dBm. The margins of the band rows on
+the die are 1.72 dB of S21 (ss_hot) and 2.35 dB of S11 (ff_cold). The
+substrate capacitance of the MIM plates of CB, CC and CO, estimated in the
+top from the SKY130 Magic technology file (section "extract", style ngspice:
+metal3 and metal4 area and perimeter capacitance to substrate) as Magic
+extracts a 2 x 2 array of 27.5 um units (55 fF under each bottom plate, 7 fF
+under each top plate), takes 0.30 to 0.37 dB off S21 at 4 GHz against the
+sign-off run of revision ed6b292. The plots below are of the run of eb710a4.
 
 .. image:: plot_sparams.png
 
@@ -425,7 +416,108 @@ stepped tones); the stretch row asks -18 dBm.
 
 .. image:: plot_p1db.png
 
-7. The model
+7. Integration in a package
+---------------------------
+
+The IP is meant to sit in a package with bond wires. ``benches/package.inc``
+holds the package that the rows below assume, which is also the integrator's
+guide to the grounds:
+
+- every signal, logic and supply pin through one bond wire of 1 nH (Q 20 at
+  3 GHz) and a 150 fF pad to the die ground of its domain;
+- VSS2 on four down-bonds of 0.5 nH (Q 20), VSSLS on two and VSSA on two, the
+  eight that the package allows, each group on its own down-bonds to the
+  board's ground;
+- RFIN's bond wire counts as part of LG, whose on-chip share is 1.5 nH, and
+  the two VSSLS down-bonds in parallel (0.25 nH) as part of LS, whose on-chip
+  share is 0.25 nH; on the die benches LG and LS are held whole;
+- no decoupling beyond the IP's own: VDD1 has 19 pF behind 6 ohm, VDD2 38 pF
+  behind 2.7 ohm and VDDA 10 pF behind 12 ohm, MOS capacitors on the die.
+
+Stage 2's source must never share a down-bond with LS: with stage 2's ground
+joined to VSSLS (the planted case ``tests/faults/stage2_ground.patch``), K in
+the package falls to -8.7 (tt) to -77 (ff_cold). The package bench calibrates
+through the package, then runs .sp from 0.1 to 20 GHz at the calibrated code
+and codes 0 and 31, .noise over the band, and an AC impedance of each supply
+domain on the die; the kick bench drives a 1 mA, 100 ps pulse into each die
+ground group, with RFIN shorted and open, at code 31. The table gives their
+figures from the sign-off run of revision eb710a4 (``signoff run signoff/pelwideband.toml``, extracted leaves).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 13 13 13 13
+
+   * - Figure (row and limit)
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Calibrated code in the package
+     - -
+     - 11
+     - 11
+     - 12
+     - 12
+   * - Rollett K least, codes cal, 0, 31 (package_k)
+     - >= 1.2
+     - 1.82
+     - 1.83
+     - 1.84
+     - 1.77
+   * - abs(Delta) most (package_delta)
+     - < 1
+     - 0.983
+     - 0.981
+     - 0.981
+     - 0.984
+   * - S21 least, 2.0-4.0 GHz, dB (package_s21)
+     - >= 9
+     - 11.69
+     - 9.55
+     - 10.72
+     - 13.65
+   * - S21 at 3 GHz, dB
+     - -
+     - 12.99
+     - 11.09
+     - 12.22
+     - 14.88
+   * - S11 most, 2.0-4.0 GHz, dB (package_s11)
+     - <= -5
+     - -7.13
+     - -7.07
+     - -7.66
+     - -6.64
+   * - NF most, 2.0-4.0 GHz, dB (package_nf)
+     - <= 5.5
+     - 2.55
+     - 3.83
+     - 2.21
+     - 1.64
+   * - Supply resonance Q, VDD1 / VDD2 / VDDA (package_supply_q: most)
+     - <= 2
+     - 0.79 / 1.19 / 0.37
+     - 0.21 / 0.96 / 0.38
+     - 0.61 / 1.09 / 0.36
+     - 1.09 / 1.39 / 0.61
+   * - Ring at RFOUT 50 ns after a ground kick, % of its peak (kick_ring)
+     - <= 1
+     - 3e-5
+     - 2e-5
+     - 2e-5
+     - 3e-5
+
+At tt, K at the calibrated code is 2.15 with bond wires of 0.5 nH and 1.97
+with 1.5 nH (printed, not rows). The package costs 0.9 to 1.2 dB of S21 at
+4 GHz against the die; in hand runs at ss_hot with one part of the package
+made ideal at a time, the supply impedance (0.3 dB), the output's bond wire
+and pad (0.2 dB) and the pads (0.1 dB) were the largest parts. The margin of package_s21 is 0.55 dB
+(ss_hot) and of package_s11 1.64 dB (ff_cold). The Q of a supply resonance is
+taken from the half-power width of each peak of the impedance that the domain
+sees between its supply and ground pads on the die.
+
+8. The model
 ------------
 
 ``pelwideband/model.py`` holds the amplifier's equations, one function a
@@ -438,7 +530,7 @@ each process against bias current, temperature (-40 to 105 C) and supply
 (1.62 to 1.98 V) from the block runs of ``benches/model_grid.sp`` (32
 operating points, four codes). The model finds the calibrated code itself.
 
-The table compares the model with the transistors in the sign-off run of revision ed6b292 (``signoff run signoff/pelwideband.toml``, extracted leaves): the model bench
+The table compares the model with the transistors in the sign-off run of revision eb710a4 (``signoff run signoff/pelwideband.toml``, extracted leaves): the model bench
 fits the model at the corner's process, takes the code that the transistors'
 search found, and compares S21, S11 and NF at 3 GHz there with an .sp and a
 .noise of the transistor IP at that code; it also prints the code that the
@@ -456,42 +548,46 @@ the search run again at 105 C.
      - NF at 3 GHz, transistors / model, dB
    * - tt
      - 11 / 11
-     - 14.60 / 14.58
-     - -21.8 / -21.9
-     - 2.06 / 1.94
+     - 14.36 / 14.27
+     - -29.3 / -24.2
+     - 2.12 / 1.97
    * - ss_hot
      - 11 / 11
-     - 12.84 / 12.86
-     - -37.6 / -38.7
-     - 3.01 / 2.87
+     - 12.55 / 12.52
+     - -27.6 / -36.1
+     - 3.11 / 2.92
    * - ss_cold
      - 12 / 12
-     - 13.94 / 13.95
-     - -26.9 / -26.9
-     - 1.72 / 1.61
+     - 13.67 / 13.62
+     - -33.7 / -28.3
+     - 1.77 / 1.63
    * - ff_cold
      - 12 / 12
-     - 16.39 / 16.40
-     - -16.5 / -16.5
-     - 1.37 / 1.26
+     - 16.17 / 16.11
+     - -19.6 / -17.7
+     - 1.41 / 1.27
    * - tt, 105 C (off the corners)
      - 11 / 11
-     - 14.18 / 14.17
+     - 13.92 / 13.85
      - -
      - -
 
-The S21 error is at most 0.025 dB (row model_s21_3g, limit 0.5 dB, target
-0.25 dB) and 0.006 dB at tt, 105 C. The model's noise figure reads 0.11 to
-0.14 dB low: it leaves out the induced gate noise, RB1, the cascode device
-and LD's loss. The fitted channel-noise factor of M1 is 1.46 (ff_cold) to
-1.91 (ss_hot). The largest fit residual of any block figure is 1.0 %.
+The S21 error is at most 0.090 dB (tt; row model_s21_3g, limit 0.5 dB,
+target 0.25 dB) and 0.070 dB at tt, 105 C. It was 0.025 dB before this
+revision: the model does not yet hold the substrate capacitance of the MIM
+plates on RFIN and RFOUT, and it reads the plates on D1, G2 and D2 as wire
+loads. The model's noise figure reads 0.13 to 0.19 dB low: it leaves out the
+induced gate noise, RB1, the cascode device and LD's loss. The fitted
+channel-noise factor of M1 is 1.46 (ff_cold) to 1.91 (ss_hot). The largest
+fit residual of any block figure is 1.0 %.
 
 ``make sweeps`` fits the model at each process (tt, ss with high resistors, ff
 with low, sf, fs) and runs calibration against supply and temperature on it;
 the generated table is doc/sweeps.rst (from ``doc/sweeps.csv``).
 
 On the model (``make sweeps`` on revision ed6b292, fitted on the extracted
-leaves), the calibrated code over 1.62-1.98 V and -40 to 105 C stays within 9
+leaves of that revision, whose top had no MIM plates and one ground; the
+sweeps were not run again on this revision), the calibrated code over 1.62-1.98 V and -40 to 105 C stays within 9
 to 16 at every process, well inside the 3-28 that leaves room for offsets. S21
 at 3 GHz after calibration is at least 12.86 dB (ss, 1.62 V, 105 C) and at
 most 16.40 dB (ff, -40 C), and NF at 3 GHz at most 2.87 dB; no point misses a
@@ -528,11 +624,11 @@ limit or sits on a rail.
 
 .. image:: plot_sweeps.png
 
-8. Logic
+9. Logic
 --------
 
 The state machine ``rtl/sar_fsm.sv`` is checked by three benches of the
-sign-off, none of which an analog corner bears on; the figures are from the sign-off run of revision ed6b292 (``signoff run signoff/pelwideband.toml``, extracted leaves).
+sign-off, none of which an analog corner bears on; the figures are from the sign-off run of revision eb710a4 (``signoff run signoff/pelwideband.toml``, extracted leaves).
 
 .. list-table::
    :header-rows: 1
@@ -545,52 +641,65 @@ sign-off, none of which an analog corner bears on; the figures are from the sign
      - benches/fsm_tb.sv in Icarus, self-checking, around a behavioural loop
        model (gm R against code with offsets of both signs): both passes,
        rounding, clipping at 0 and 31, OVR entered, left, held through reset,
-       pulsed mid-search, word changing, reset mid-search
-     - 165 checks, 0 failures
+       pulsed mid-search, word changing, reset mid-search, rail with a
+       comparator held low and held high and with one pass clipped
+     - 257 checks, 0 failures
    * - fsm_reset
-     - benches/fsm_reset_tb.sv: unknown outputs after reset release, six reset
-       situations
+     - benches/fsm_reset_tb.sv: unknown outputs (the eight output bits, rail
+       among them) after reset release, six reset situations
      - 483 samples, 0 unknown
    * - fsm_flow
      - the stock OpenROAD flow (flow/), sky130hd, 10 MHz clock, timed at
        ss 100 C 1.60 V and ff -40 C 1.95 V with a 5 % derate
-     - setup slack 77.48 ns, hold slack 0.153 ns, 0 routing violations
+     - setup slack 77.35 ns, hold slack 0.157 ns, 0 routing violations
 
-After the flow the state machine has 31 flip-flops and 210 cells (1773 um2
-of cells, fill included) on a core of about 67 um a side.
+After the flow the state machine has 33 flip-flops and 243 cells (1986 um2
+of cells, fill included) on a core of about 72 um a side (flow run of the
+rail flag's revision, ``signoff sim signoff/pelwideband.toml fsm_flow``).
 
-9. Rows not met
----------------
+10. Rows not met
+----------------
 
-Every locked row is met. What is not met stands in ``signoff/pending``, which
-CI prints:
+Every locked row and every row of the package is met. The verdict of the
+sign-off run is SIGNOFF OPEN, on the one goal below; what is not met or not
+built stands in ``signoff/pending``, which CI prints:
 
-- Goal s21_3g_trim_spread_db: trimmed S21 at 3 GHz is 12.84 dB at ss_hot
-  against 14.60 dB at tt, 1.78 dB apart against 1.5 dB, unmet after three
-  recorded attempts (notes/gain-spread.md). The resistor and capacitor corner
-  and 105 C take most of it, and the binding S21 row keeps 2.1 dB of margin.
+- Goal s21_3g_trim_spread_db: trimmed S21 at 3 GHz is 16.17 dB at ff_cold
+  (+1.82 dB) and 12.55 dB at ss_hot (-1.81 dB) against 14.36 dB at tt, against
+  1.5 dB, unmet after three recorded attempts (notes/gain-spread.md). The
+  resistor and capacitor corner and 105 C take most of it, and the binding
+  S21 row keeps 1.72 dB of margin.
 - stage2 alone at the crossing ss, 1.62 V, 105 C, res/cap low: 3.30 dB against
-  its own row of 3.8 dB (doc/crossings.rst); the IP's rows hold there.
+  its own row of 3.8 dB (doc/crossings.rst, revision 7ce52d5); the IP's rows
+  held there.
 - Two findings of the logic bench in rtl/sar_fsm.sv, not mended: rst_n is
   released into the flops without a release synchroniser, and ovr_word is
   registered without one (the host sets the word before raising OVR).
+- Findings of the design review of the drawn revision taken in later work:
+  the schematics' generic res_high_po against the width model that the layout
+  extracts to, the bias copy error of MB1, stage 1's metal1 on M1's stripes,
+  and the model's want of a resistor corner (doc/design_review.rst, W2, W3,
+  W4, W6); MF in trim_dac drawn as two fingers where its schematic has one.
+- bias_gen, ref_divider, the comparator and the top are not drawn yet
+  (section 11).
 
 The stretch rows, which gate nothing, are printed by every sign-off run:
-input P1dB at 3 GHz is -19.1 dBm against -18 dBm, and S11 -7.32 dB against
+input P1dB at 3 GHz is -19.0 dBm against -18 dBm, and S11 -7.35 dB against
 -10 dB. Outside the rows: I(M1)/(4 I_tail) at the calibrated code is 1.02 to
-1.19 against its budget of 1 +- 0.05 (notes/mb1-cascode-headroom.md), and
-bias_gen, ref_divider, the comparator and the top are not drawn yet
-(section 10).
+1.19 against its budget of 1 +- 0.05 (notes/mb1-cascode-headroom.md).
 
-10. Layout and area
+11. Layout and area
 -------------------
 
 stage1, stage2 and trim_dac are drawn in Magic by the scripts in ``layout/``
 (kit device generators and standard cells, straight wires) and extracted with
 capacitance only; every bench of the sign-off simulates their extracted
-netlists, with parallel fingers merged. bias_gen, ref_divider and the
-comparator are not drawn yet and are simulated from their schematics; the top
-is not drawn, and its routes carry wire-load estimates.
+netlists, with parallel fingers merged as the schematic splits them. stage2
+lies under the substrate marker, so that its ground stays the net VSS2 when
+the top is drawn. bias_gen, ref_divider and the comparator are not drawn yet
+and are simulated from their schematics; the top is not drawn, and its routes,
+the plates of its MIMs and the substrate between its ground groups (300 ohm)
+carry estimates.
 
 .. list-table::
    :header-rows: 1
@@ -598,21 +707,24 @@ is not drawn, and its routes carry wire-load estimates.
 
    * - Leaf
      - Area
-     - Own row, extracted, over tt, ss_hot, ff_cold (``signoff run signoff/LEAF.toml``, revision ed6b292)
+     - Own row, extracted, over tt, ss_hot, ff_cold (``signoff run signoff/LEAF.toml``, revision eb710a4)
    * - stage1
      - 2267 um2
      - gm_r RS 2.68 to 2.76, within 2.0-4.0
    * - stage2
-     - 3643 um2
+     - 3930 um2
      - S21 at 3 GHz 4.57 to 6.33 dB, at least 3.8 dB
    * - trim_dac
      - 19321 um2
      - INL 0.09 to 0.44, at most 0.5 LSB
 
-The drawn core is 0.025 mm2 without the inductors and the top's MIMs. Each
-leaf is DRC-clean in KLayout's and Magic's rules and matches its schematic in
-Netgen (signoff/LEAF.toml). The picture is rendered from the GDS of ``make layout`` at one scale by
-``doc/plots.py``; doc/layout_stage1.png, layout_stage2.png and
-layout_trim_dac.png show each leaf alone.
+The drawn core is 0.026 mm2 without the inductors, the top's MIMs and its
+decoupling (8400 um2 of MOS gate). Each leaf is DRC-clean in KLayout's and
+Magic's rules and matches its schematic in Netgen (signoff/LEAF.toml). In
+trim_dac, each bit's current step against bit 0's is 1.998, 3.984, 7.918 and
+15.64 at ss_hot (dac_inl, the same run), within 2.2 % of 2, 4, 8 and 16 at
+its three corners. The picture is rendered from the GDS of ``make layout``
+at one scale by ``doc/plots.py``; doc/layout_stage1.png, layout_stage2.png
+and layout_trim_dac.png show each leaf alone.
 
 .. image:: layout_core.png
