@@ -35,8 +35,7 @@ RFIN bond wire and LS's down-bonds are part of them. The IP has three
 supplies (VDD1 for stage 1, VDD2 for stage 2, VDDA for the bias and logic) and
 three grounds (VSSLS for LS's return alone, VSS2 for stage 2, VSSA for the
 rest), each on pins of its own, with a damped MOS decoupling capacitor a
-supply. The
-state machine is `rtl/sar_fsm.sv`; in ngspice it runs in Icarus through
+supply. The state machine is `rtl/sar_fsm.sv`; in ngspice it runs in Icarus through
 d_cosim, with kit buffers on every digital line. stage1, stage2 and trim_dac
 are drawn in Magic (section 5); bias_gen, ref_divider and the comparator are
 not drawn yet and are simulated from their schematics.
@@ -51,8 +50,10 @@ run stage1, stage2 and trim_dac are their extracted layouts (capacitance only,
 parallel fingers merged as the schematic splits them by `make extracted`),
 and bias_gen, ref_divider and the comparator their schematics, since they are
 not drawn yet; signoff's table therefore marks every row of the IP "measured
-on the schematic", which here means that at least one of those three leaves
-is a schematic. The later commits of this revision change no circuit.
+on the schematic", which here means that the bench's netlist holds at least
+one leaf that is not drawn. The commits after eb710a4 change no circuit:
+they halve the kick bench's time step, check the names in the power-up
+record, and bring the documents up to that run.
 
 The verdict of that run is SIGNOFF OPEN: every row is met except the goal on
 the trimmed spread (s21_3g_trim_spread_db), which stands in `signoff/pending`
