@@ -74,6 +74,11 @@ def run_temp(context, temp):
     return f"{context.temp if temp is None else temp:g}"
 
 
+def fixed_numbers(context, code, temp=None, bond=BOND):
+    """The numbers line of a deck at a fixed code: .param code, temp_run and lbond (the package's bond wire)."""
+    return f".param code={check_code(code)} temp_run={run_temp(context, temp)} lbond={bond:g}"
+
+
 def check_code(code):
     """`code` as an integer of the DAC's range; another value raises."""
     if not (float(code).is_integer() and 0 <= code <= 31):
@@ -122,7 +127,7 @@ def sparams(context, base, codes, temp=None, name="amp", dut="die", bond=BOND):
     if not codes or not all(re.fullmatch(r"\w+", str(label)) for label in codes):
         raise MeasurementError(f"S-parameter labels must be words, at least one: {list(codes)}")
     files = [f"{name}_{label}" for label in codes]
-    lines = [f".param code={check_code(base)} temp_run={run_temp(context, temp)} lbond={bond:g}", ".control",
+    lines = [fixed_numbers(context, base, temp, bond), ".control",
              f"set files = ( {' '.join(files)} )", f"set codes = ( {' '.join(str(check_code(value)) for value in codes.values())} )", ".endc"]
     run_deck(context, "sparams", name, lines, outputs=[f"{file}.s2p" for file in files], dut=dut)
     return {label: meas.load_touchstone(context.folder / f"{file}.s2p", points=SWEEP_POINTS, f_stop=20e9) for label, file in zip(codes, files)}
@@ -343,8 +348,7 @@ def package(context):
     trimmed = meas.band_figures(meas.forward(networks["cal"], 2e9, 4e9))
     stable = [meas.stability(networks[label]) for label in ("cal", "code0", "code31")]
     freq, density = noise_run(context, code, name="package_noise", dut="package")
-    line = f".param code={check_code(code)} temp_run={run_temp(context, None)} lbond={BOND:g}"
-    run_deck(context, "supply", "supply", [line], outputs=[f"supply_{domain}.dat" for domain in DOMAINS], dut="package")
+    run_deck(context, "supply", "supply", [fixed_numbers(context, code)], outputs=[f"supply_{domain}.dat" for domain in DOMAINS], dut="package")
     quality = {f"supply_q_{domain}": meas.supply_q(*meas.read_impedance(context.folder / f"supply_{domain}.dat",
                                                                        points=SUPPLY_POINTS, f_stop=20e9))
                for domain in DOMAINS}
@@ -376,8 +380,7 @@ KICKS = [(group, rfin) for group in ("vssls", "vss2", "vssa") for rfin in ("shor
 def kick(context):
     """Ring at RFOUT 50 ns after a 1 mA, 100 ps kick into each die ground group, RFIN shorted and open, in percent of its peak."""
     records = [f"kick_{group}_{rfin}.dat" for group, rfin in KICKS]
-    line = f".param code={KICK_CODE} temp_run={run_temp(context, None)} lbond={BOND:g}"
-    run_deck(context, "kick", "kick", [line], outputs=records, dut="package")
+    run_deck(context, "kick", "kick", [fixed_numbers(context, KICK_CODE)], outputs=records, dut="package")
     figures = {"code": KICK_CODE}
     for (group, rfin), record in zip(KICKS, records):
         wave = waves.read_wrdata(context.folder / record, ["rfout"])
