@@ -53,7 +53,9 @@ not drawn yet; signoff's table therefore marks every row of the IP "measured
 on the schematic", which here means that the bench's netlist holds at least
 one leaf that is not drawn. The commits after eb710a4 change no circuit:
 they halve the kick bench's time step, check the names in the power-up
-record, and bring the documents up to that run.
+record, and bring the documents up to that run. `.ci/run` on a clean clone of
+d0bb8c8, with an empty HOME, passed in 26 min on 8 cores with the same
+figures (the kick rings moved by less than 1e-6 %).
 
 The verdict of that run is SIGNOFF OPEN: every row is met except the goal on
 the trimmed spread (s21_3g_trim_spread_db), which stands in `signoff/pending`
