@@ -10,7 +10,7 @@ CONFIG   := signoff/pelwideband.toml
 LAYOUTS  := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup rtl layout extracted test sim signoff crossings mismatch sweeps plots clean
+.PHONY: setup rtl layout extracted test sim signoff crossings spread mismatch sweeps plots clean
 
 # setup: the Python packages of requirements.txt (about 1 min on a fresh machine)
 setup:
@@ -53,14 +53,24 @@ sim: setup rtl extracted
 signoff: rtl extracted
 	signoff run "$(CONFIG)"
 
-# crossings: each block's shortest bench at the crossings of the corners, outside
-# CI, reports in build/crossings (about 15 min on 8 cores)
+# crossings: each block's shortest bench at the crossings of the corners (the IP's
+# also at tt, against which it prints the trimmed spread), outside CI, reports in
+# build/crossings (about 15 min on 8 cores)
 CROSSINGS := ss_hot_rlow,ff_cold_rhigh,ff_hot_lowv,sf,fs
 crossings: rtl extracted
-	signoff sim "studies/crossings_pelwideband.toml" startup cmpoff cal amp --corner $(CROSSINGS) --samples 0 --out "$(BUILD)/crossings/pelwideband"
+	signoff sim "studies/crossings_pelwideband.toml" startup cmpoff cal amp --corner tt,$(CROSSINGS) --samples 0 --out "$(BUILD)/crossings/pelwideband"
+	$(PYTHON) -m pelwideband.spread crossings "$(BUILD)/crossings/pelwideband"
 	signoff sim "studies/crossings_stage1.toml" dc --corner $(CROSSINGS) --out "$(BUILD)/crossings/stage1"
 	signoff sim "studies/crossings_stage2.toml" stage2_rf --corner $(CROSSINGS) --out "$(BUILD)/crossings/stage2"
 	signoff sim "studies/crossings_trim_dac.toml" dac_inl --corner $(CROSSINGS) --out "$(BUILD)/crossings/trim_dac"
+
+# spread: the trimmed S21 at 3 GHz split into its path gains at the code where the
+# loop settles (found between codes), at the sign-off corners and at res/cap hh and
+# ll; prints the bias and res/cap sensitivities, outside CI (about 3 min on 8 cores)
+SPREAD_CORNERS := tt,ss_hot,ss_cold,ff_cold,hh,ll
+spread: rtl extracted
+	signoff sim "studies/spread.toml" spread --corner $(SPREAD_CORNERS) --samples 0 --out "$(BUILD)/spread"
+	$(PYTHON) -m pelwideband.spread summary "$(BUILD)/spread"
 
 # mismatch: the trimmed S21 at 3 GHz over 10 mismatch samples at tt, outside CI,
 # report in build/mismatch (about 10 min on 8 cores)
