@@ -34,12 +34,15 @@ $(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
 	test -s "$@" || { tail -20 "$(BUILD)/layout/$*.log"; echo "$< wrote no $@"; exit 1; }
 
 # extracted: each drawn leaf extracted by signoff (capacitance only), its parallel
-# fingers merged into as many devices as its schematic has there, build/merged/LEAF.spice (about 1 min)
+# fingers merged into as many devices as its schematic has there, build/merged/LEAF.spice;
+# prints the extracted capacitance between the nets of COUPLING_LEAF (about 1 min)
 extracted: $(LAYOUTS:%=$(BUILD)/merged/%.spice)
+
+COUPLING_stage1 := D1 S1
 
 $(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds blocks/%.spice pelwideband/merge.py
 	signoff extract "signoff/$*.toml" $* >"$(BUILD)/layout/$*.extract.log" 2>&1 || { tail -20 "$(BUILD)/layout/$*.extract.log"; exit 1; }
-	$(PYTHON) -m pelwideband.merge "$(BUILD)/extracted/$*.spice" "blocks/$*.spice" "$@"
+	$(PYTHON) -m pelwideband.merge "$(BUILD)/extracted/$*.spice" "blocks/$*.spice" "$@" $(COUPLING_$*)
 
 # test: measurement and logic tests with pytest (about 2 min)
 test: setup rtl

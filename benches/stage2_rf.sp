@@ -4,7 +4,7 @@ stage2_rf: stage-2 gain at 3 GHz between 50-ohm ports, from .sp
 * ----------------------------------------------------------------------------
 * Port 1 drives G2 through the interstage MIM (as CC), port 2 takes D2
 * through the output MIM (as CO); LD = 1 nH with its Q = 8 loss. VB2 and
-* VC2 come from the trim_dac copy: MB2/MB3 = M2/M3 / 32 fed 14 units and
+* VC2 come from the trim_dac copy: MB2/MB3 = M2/M3 / 58 fed 14 units and
 * the VC2 diode fed 2 units, code 12 (8.8 uA a unit), each from a current
 * source with the PMOS cascode's output resistance beside it.
 

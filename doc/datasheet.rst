@@ -34,7 +34,7 @@ the schematics, the extracted layout or the model.
     RFIN -CB-LG-+-G1 [stage1: M1 lvt 480 um, replica pair M1/8]  D1 -CC- G2 [stage2: M2/M3 cascode]  D2 -CO- RFOUT
                 S1 -LS- VSSLS    RL (PK1) LPK to VDD1                    RD || LD || CD to VDD2, source on VSS2
     [bias_gen: beta multiplier, RB of RL's unit] -> I0, 10 uA                          (bias and logic: VDDA, VSSA)
-       -> [trim_dac: I = I0 (0.40 + 0.04 code)] -> MB1 (M1/48), MB2/MB3 (M2/32), tail diode (MT/24)
+       -> [trim_dac: I = I0 (0.40 + 0.04 code)] -> MB1 (M1/48), MB2/MB3 (M2/58), tail diode (MT/24)
     VREF 1.2 V -> [ref_divider: 6 + 7 + 6 units, swap quad] -> VIP/VIN -> replica -> VRP/VRN
                                                            -> VKP/VKN ----------------> [comparator] -> CMP
     CLK 10 MHz, RST_N -> [sar_fsm] <- CMP -> CODE[4:0], SWAP, DONE, RAIL;  OVR, OVR_WORD[5:0]

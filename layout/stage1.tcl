@@ -8,13 +8,16 @@
 # Transistor row, common centroid about x = 0, one guard ring:
 #   DUM  M1 x4  MRPa MRNa | MRNb MRPb  M1 x4  DUM
 # Row wiring: m1 finger straps and gate straps, m2 local straps over the
-# fingers, m3 replica gate spines and exits, m4 D1/S1 across the row.
+# fingers, m3 replica gate spines and exits, m4 D1/S1 across the row. M1's
+# stripes carry metal1 only where they are strapped (D1 above the row's
+# middle, S1 below), so D1's and S1's metal1 never run side by side.
+# Resistor units are res_high_po_2p85 l = 7 um, body-dominated.
 # Resistor array above (RL and RS units interleaved, dummies at the ends),
 # MT below the replica, RB1 below the left half.
 
 # ---- counts and sizes --------------------------------------------------------
-set NRL     4       ;# RL units in parallel
-set NRS     1       ;# RS units a side
+set NRL     12      ;# RL units in parallel
+set NRS     3       ;# RS units a side
 set NRD     1       ;# resistor dummies at each end
 set NF_M1   96      ;# M1 fingers
 set NF_GRP  12      ;# M1 fingers a group
@@ -25,6 +28,8 @@ set WF      5.0     ;# finger width, M1 and replica
 set P       0.48    ;# finger pitch at L 0.15 (generator)
 set GAP     0.34    ;# diffusion gap between devices of the row
 set RPITCH  3.33    ;# res_high_po 2p85 unit pitch (generator)
+set RLEN    7.0     ;# RL and RS unit length
+set VCOV    45      ;# M1 stripe metal1, % of the stripe from its strapped end
 
 # ---- drawing helpers ---------------------------------------------------------
 proc snap5 {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -60,12 +65,13 @@ file delete -force stage1.mag stage1.gds
 load stage1
 box 0 0 0 0
 set lvt sky130::sky130_fd_pr__nfet_01v8_lvt
-set cGRP [magic::gencell_makecell $lvt w $WF l 0.15 nf $NF_GRP guard 0]
+# the generator's drain stripes are the even ones, S1 here, strapped below
+set cGRP [magic::gencell_makecell $lvt w $WF l 0.15 nf $NF_GRP guard 0 viadrn +$VCOV viasrc -$VCOV]
 set cHALF [magic::gencell_makecell $lvt w $WF l 0.15 nf [expr {$NF_R/2}] guard 0]
 set cDUM [magic::gencell_makecell $lvt w $WF l 0.15 nf $NF_DUM guard 0]
 set cMT [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.5 nf $NF_MT guard 1]
 set NRES [expr {2*$NRD + $NRL + 2*$NRS}]
-set cRES [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 l 1.5 nx $NRES]
+set cRES [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 l $RLEN nx $NRES]
 set cRB [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 20 nx 1]
 load stage1
 
@@ -241,11 +247,14 @@ for {set i 0} {$i < $NRL-2} {incr i} { lappend rorder L }
 for {set i 0} {$i < $NRS} {incr i} { lappend rorder SN }
 lappend rorder L
 for {set i 0} {$i < $NRD} {incr i} { lappend rorder D }
-set YR 9.0
+set hl [expr {$RLEN / 2.0}]                           ;# half a unit's body
+set YR [expr {5.605 + $hl + 2.645}]                   ;# array centre, its ring's bottom at 5.605
 place $cRES 0 $YR
 set rx0 [expr {-($NRES-1) * $RPITCH / 2.0}]
-set ybl [expr {$YR-2.6}];  set ybh [expr {$YR-0.9}]   ;# bottom pads
-set ytl [expr {$YR+0.9}];  set yth [expr {$YR+2.6}]   ;# top pads
+set ybl [expr {$YR-$hl-1.85}];  set ybh [expr {$YR-$hl-0.15}]   ;# bottom pads
+set ytl [expr {$YR+$hl+0.15}];  set yth [expr {$YR+$hl+1.85}]   ;# top pads
+set yRB [expr {$YR-$hl-2.645}]                        ;# ring's bottom side, centre line
+set yV1 [expr {$yth+1.2}];  set yV2 [expr {$yth+2.0}] ;# VDD strap above the ring
 set RGX [expr {-$rx0 + 1.425 + 0.48 + 0.17}]          ;# ring's outer edge
 set xLo 1e9; set xHi -1e9
 for {set i 0} {$i < $NRES} {incr i} {
@@ -266,12 +275,12 @@ for {set i 0} {$i < $NRES} {incr i} {
             # bottom to the replica drain on m3, top up to VDD on m2
             v12 [expr {$c-1.1}] $ybl [expr {$c+1.1}] $ybh
             v23 [expr {$c-1.1}] $ybl [expr {$c+1.1}] $ybh
-            wire m1 [expr {$c-0.5}] $yth [expr {$c+0.5}] [expr {$YR+4.6}]
-            v12 [expr {$c-0.5}] [expr {$YR+3.9}] [expr {$c+0.5}] [expr {$YR+4.5}]
+            wire m1 [expr {$c-0.5}] $yth [expr {$c+0.5}] $yV2
+            v12 [expr {$c-0.5}] [expr {$yV1+0.1}] [expr {$c+0.5}] [expr {$yV2-0.1}]
         }
         D {
             # both ends to the ring on li
-            foreach {y1 y2} [list [expr {$YR-2.7}] [expr {$YR-0.75}] [expr {$YR+0.75}] [expr {$YR+2.7}]] {
+            foreach {y1 y2} [list [expr {$YR-$hl-1.95}] [expr {$YR-$hl}] [expr {$YR+$hl}] [expr {$YR+$hl+1.95}]] {
                 wire li [expr {$c < 0 ? -$RGX : $c+1.2}] $y1 [expr {$c < 0 ? $c-1.2 : $RGX}] $y2
             }
         }
@@ -279,9 +288,16 @@ for {set i 0} {$i < $NRES} {incr i} {
 }
 wire m4 [expr {$xLo-1.2}] [expr {$ybl-0.1}] [expr {$xHi+1.2}] [expr {$ybh+0.1}]
 wire m4 [expr {$xLo-1.2}] [expr {$ytl-0.1}] [expr {$xHi+1.2}] [expr {$yth+0.1}]
-set xSP [expr {$rx0 + [lsearch $rorder SP]*$RPITCH}]
-set xSN [expr {$rx0 + [lsearch $rorder SN]*$RPITCH}]
-wire m2 [expr {$xSP-0.6}] [expr {$YR+3.8}] [expr {$xSN+0.6}] [expr {$YR+4.6}]
+# each side's RS units joined on m3 at their bottom pads; VDD on m2 over all
+set xSP0 [expr {$rx0 + [lsearch $rorder SP]*$RPITCH}]
+set xSN0 [expr {$rx0 + [lsearch $rorder SN]*$RPITCH}]
+set xSP1 [expr {$xSP0 + ($NRS-1)*$RPITCH}]
+set xSN1 [expr {$xSN0 + ($NRS-1)*$RPITCH}]
+set xSP [expr {($xSP0 + $xSP1) / 2.0}]
+set xSN [expr {($xSN0 + $xSN1) / 2.0}]
+wire m3 [expr {$xSP0-1.2}] [expr {$ybl-0.1}] [expr {$xSP1+1.2}] [expr {$ybh+0.1}]
+wire m3 [expr {$xSN0-1.2}] [expr {$ybl-0.1}] [expr {$xSN1+1.2}] [expr {$ybh+0.1}]
+wire m2 [expr {$xSP0-0.6}] $yV1 [expr {$xSN1+0.6}] $yV2
 
 # replica drains up to RSP/RSN on m3, D1 up to RL on m4
 lassign [span $devs RN left] NaL NaR
@@ -331,9 +347,9 @@ foreach s {-1 1} {
 # and from the row's ring to the resistor array's ring
 foreach s {-1 1} {
     set x [expr {$s*($RGX-1.0)}]
-    wire m1 [expr {$x-0.2}] $GY [expr {$x+0.2}] [expr {$YR-3.395}]
+    wire m1 [expr {$x-0.2}] $GY [expr {$x+0.2}] $yRB
     rtap $x $GY
-    rtap $x [expr {$YR-3.395}]
+    rtap $x $yRB
 }
 
 set XB [expr {-$GMX - 0.6 - 12.9}]
@@ -357,7 +373,7 @@ pin VIN   m2 [expr {$RNL+0.24}] -3.06 [expr {$RNR-0.24}] -$YT
 pin VRP   m3 [expr {$xVRP-0.2}] 0.6 [expr {$xVRP+0.2}] 1.0
 pin VRN   m3 [expr {$xVRN-0.2}] 3.2 [expr {$xVRN+0.2}] 3.6
 pin PK1   m4 [expr {$xLo-1.2}] [expr {$ytl-0.1}] [expr {$xHi+1.2}] [expr {$yth+0.1}]
-pin VDD   m2 [expr {$xSP-0.6}] [expr {$YR+3.8}] [expr {$xSN+0.6}] [expr {$YR+4.6}]
+pin VDD   m2 [expr {$xSP0-0.6}] $yV1 [expr {$xSN1+0.6}] $yV2
 pin VSS   m1 [expr {-$GX-0.2}] -3.2 [expr {-$GX+0.2}] 3.2
 
 # ---- write -----------------------------------------------------------------

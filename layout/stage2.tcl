@@ -8,13 +8,13 @@
 # Units are um; every coordinate is a multiple of 5 nm.
 
 # ---- sizes that may still change ------------------------------------------
-set nf     64      ;# fingers of M2 and of M3, even
+set nf     116     ;# fingers of M2 and of M3, even
 set wf     5.0     ;# finger width
 set lg     0.15    ;# gate length
-set nrd    5       ;# RD units in parallel
-set rdl    1.5     ;# RD unit length
-set cdw    24      ;# CD w
-set cdl    24      ;# CD l
+set nrd    21      ;# RD units in parallel
+set rdl    7       ;# RD unit length, body-dominated
+set cdw    23      ;# CD w
+set cdl    23      ;# CD l
 set ccw    30      ;# CC2 w and l
 set rbl    20      ;# RB2 length
 
@@ -65,7 +65,7 @@ set yb  [expr {$y2 - 0.915}]            ;# ring bottom (centre)
 set yt  [expr {$y3 + $wf + 1.585}]      ;# ring top = RD ring bottom
 set xrd $xl
 set yrd $yt
-set xrb [expr {$xm - 6.2}]              ;# RB2
+set xrb [expr {$xl - 4.735}]             ;# RB2, left of the ring
 set yrb [expr {$y2 - 1.2}]
 set xcd [expr {$xr + 4.8}]              ;# CD, beside D2
 set ycd [expr {$y3 + 1.0}]
@@ -149,9 +149,10 @@ for {set k 0} {$k <= $nf} {incr k 4} {
     set cx [expr {$xm + 0.145 + $fp * $k}]
     rect metal2 [expr {$cx-0.3}] [expr {$y2+$wf+0.44}] [expr {$cx+0.3}] [expr {$y3+0.44}]
 }
-# D2: M3 drains up to the RD units and across to CD
+# D2: M3 drains up to the RD units, which reach past M3, and across to CD
 set d2t [expr {$yrd + 2.67}]
-rect metal2 $xm [expr {$hm3+0.20}] [expr {$xr+4.0}] $d2t
+set d2l [expr {min($xm, $xrd + $up + 0.585)}]
+rect metal2 $d2l [expr {$hm3+0.20}] [expr {$xr+4.0}] $d2t
 
 # ---- RD array: active units 1..nrd, dummies 0 and nrx-1 on the ring ---------
 for {set i 1} {$i <= $nrd} {incr i} {

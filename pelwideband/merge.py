@@ -173,9 +173,66 @@ def merge_fingers(text, split=None):
     return "\n".join(text_out)
 
 
-def main(source, schematic, target):
+def _nets(words):
+    """The nets of one element line: a subcircuit's ports, an X line's nodes, a C or R line's two ends."""
+    if words[0].lower() == ".subckt":
+        return words[2:]
+    if words[0][0] in "xX":
+        nodes = [word for word in words[1:] if "=" not in word]
+        return nodes[:-1]
+    if words[0][0] in "cCrR":
+        return words[1:3]
+    return []
+
+
+def _farads(word, name):
+    """A capacitor's value: a plain number, or one with the suffix a, f or p."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([afp]?)", word.lower())
+    try:
+        value = float(match[1]) if match else None
+    except ValueError:
+        value = None
+    if value is None:
+        raise MeasurementError(f"{name}: unreadable capacitance {word!r}")
+    return value * {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12}[match[2]]
+
+
+def coupling(text, first, second):
+    """Capacitance in farads between two nets of an extracted netlist.
+
+    The sum of every capacitor that joins the two nets, in either order;
+    net names compare in lower case. A net that no line of the netlist
+    names raises, as does a capacitor line with no readable value.
+    """
+    nets, total = set(), 0.0
+    pair = {first.lower(), second.lower()}
+    if len(pair) != 2:
+        raise MeasurementError(f"coupling of {first} with itself")
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0][0] in "*+":
+            continue
+        nets.update(net.lower() for net in _nets(words))
+        if words[0][0] in "cC":
+            if len(words) < 4:
+                raise MeasurementError(f"{words[0]}: capacitor line without a value")
+            value = _farads(words[3], words[0])
+            if {words[1].lower(), words[2].lower()} == pair:
+                total += value
+    missing = [net for net in (first, second) if net.lower() not in nets]
+    if missing:
+        raise MeasurementError(f"net {', '.join(missing)} not in the netlist")
+    return total
+
+
+def main(source, schematic, target, nets=()):
     text = Path(source).read_text()
     drawn = _subckt(text, source)
+    if nets:
+        try:
+            between = coupling(text, *nets)
+        except MeasurementError as error:
+            raise MeasurementError(f"{source}: {error}") from None
     schematic_text = Path(schematic).read_text()
     if _subckt(schematic_text, schematic) != drawn:
         raise MeasurementError(f"{schematic} is not the schematic of {drawn}")
@@ -190,13 +247,15 @@ def main(source, schematic, target):
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     Path(target).write_text(f"* {Path(source).name} with parallel fingers merged by pelwideband.merge, "
                             f"split as {Path(schematic).as_posix()}\n" + merged)
+    if nets:
+        print(f"{drawn}: {nets[0]}-{nets[1]} capacitance {between * 1e15:.1f} fF, extracted ({Path(source).as_posix()})")
 
 
 if __name__ == "__main__":
     try:
-        if len(sys.argv) != 4:
-            raise MeasurementError("usage: python3 -m pelwideband.merge EXTRACTED SCHEMATIC MERGED")
-        main(*sys.argv[1:4])
+        if len(sys.argv) not in (4, 6):
+            raise MeasurementError("usage: python3 -m pelwideband.merge EXTRACTED SCHEMATIC MERGED [NET NET]")
+        main(*sys.argv[1:4], tuple(sys.argv[4:6]))
     except (MeasurementError, OSError, UnicodeDecodeError) as error:
         print(f"Error: merge: {error}")
         sys.exit(1)

@@ -21,7 +21,7 @@ CODES = 32
 DAC_BASE = 0.40                 # 10 fixed units of I0/25
 DAC_STEP = 0.04                 # one unit of I0/25 a code step
 MIRROR_M1 = 14 * 48             # 14 bank units into MB1, M1 = 48 MB1
-MIRROR_M2 = 14 * 32             # 14 bank units into MB2, M2 = 32 MB2
+MIRROR_M2 = 14 * 58             # 14 bank units into MB2, M2 = 58 MB2
 MIRROR_TAIL = 7 * 24            # 7 bank units into MTD, MT = 24 MTD
 
 Q_INDUCTOR = 8.0                # ind_q8: Q = 8 at 3 GHz, series loss fixed

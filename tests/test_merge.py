@@ -210,3 +210,51 @@ def test_command_splits_and_fails_on_the_schematic(tmp_path):
         run = merge_command(source, schematic, target)
         assert run.returncode == 1 and run.stdout.startswith("Error: merge:") and sign in run.stdout, run.stdout
         assert not target.exists()
+
+
+# ---- coupling between two nets --------------------------------------------------
+
+# two capacitors between D1 and S1, one written each way, and one to another net
+COUPLED = """* leaf, extracted by Magic
+.subckt leaf D1 S1 G1 VSS
+X0 D1 G1 S1 VSS sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+Cw0 D1 S1 5.25e-14
+Cw1 G1 S1 1.7e-14
+Cw2 s1 d1 2.5f
+Cw3 D1 VSS 8e-15
+.ends leaf
+"""
+
+
+def test_coupling_sums_both_orders():
+    assert merge.coupling(COUPLED, "D1", "S1") == pytest.approx(55.0e-15, rel=1e-9)
+    assert merge.coupling(COUPLED, "S1", "D1") == pytest.approx(55.0e-15, rel=1e-9)
+    assert merge.coupling(COUPLED, "G1", "S1") == pytest.approx(17.0e-15, rel=1e-9)
+    assert merge.coupling(COUPLED, "G1", "VSS") == 0.0
+
+
+@pytest.mark.parametrize("nets", [("D1", "PK1"), ("D2", "S1")])
+def test_coupling_to_a_missing_net_fails(nets):
+    with pytest.raises(MeasurementError, match=r"net (PK1|D2) not in the netlist"):
+        merge.coupling(COUPLED, *nets)
+
+
+@pytest.mark.parametrize("bad", ["Cw0 D1 S1 52.5x", "Cw0 D1 S1 e-14", "Cw0 D1 S1"])
+def test_coupling_garbled_capacitor_fails(bad):
+    with pytest.raises(MeasurementError, match="Cw0"):
+        merge.coupling(COUPLED.replace("Cw0 D1 S1 5.25e-14", bad), "D1", "S1")
+
+
+def test_command_prints_coupling_and_fails_on_a_missing_net(tmp_path):
+    source, schematic, target = tmp_path / "leaf.spice", tmp_path / "leaf_schematic.spice", tmp_path / "leaf_merged.spice"
+    source.write_text(LEAF.replace("Cw0 D G 1.5e-15", "Cw0 D G 1.5e-15\nCw1 S D 4.25e-14"))
+    schematic.write_text(SCHEMATIC)
+    run = merge_command(source, schematic, target, "D", "S")
+    assert run.returncode == 0, run.stdout
+    assert run.stdout.strip().startswith("leaf: D-S capacitance 42.5 fF, extracted")
+    target.unlink()
+    run = merge_command(source, schematic, target, "D1", "S")
+    assert run.returncode == 1 and run.stdout.startswith("Error: merge:") and "net D1 not in the netlist" in run.stdout
+    assert not target.exists()
+    run = merge_command(source, schematic, target, "D")
+    assert run.returncode == 1 and "usage" in run.stdout
