@@ -148,8 +148,11 @@ Every block works at every crossing, and the IP's rows hold there. The one
 miss is stage2 alone at ss_hot_rlow: its own row guards the wiring loss of the
 drawn stage at its three corners, with the bias held at code 12's unit
 current, and at low resistors RD and the stage's gain fall with them. In the
-IP the loop raises the code to 14 there and S21 stays above 13 dB. The case is
-listed in signoff/pending.
+IP the loop raises the code to 14 there and S21 stays above 13 dB. Since
+stage2 has 116 fingers and RD of 21 units, stage2 alone reads 5.68 dB there
+(``signoff sim studies/crossings_stage2.toml stage2_rf``, extracted), and 6.96
+to 9.95 dB at the other crossings; stage1 alone reads 2.17 to 3.32. The IP's
+benches have not been rerun at the crossings with these stages.
 
 2. Mismatch of the trimmed gain
 -------------------------------

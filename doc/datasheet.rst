@@ -707,18 +707,18 @@ carry estimates.
 
    * - Leaf
      - Area
-     - Own row, extracted, over tt, ss_hot, ff_cold (``signoff run signoff/LEAF.toml``, revision eb710a4)
+     - Own row, extracted, over tt, ss_hot, ff_cold (``signoff run signoff/LEAF.toml``, revision 91fbc37 for stage1 and stage2, eb710a4 for trim_dac)
    * - stage1
-     - 2267 um2
-     - gm_r RS 2.68 to 2.76, within 2.0-4.0
+     - 2769 um2
+     - gm_r RS 2.64 to 2.79, within 2.0-4.0
    * - stage2
-     - 3930 um2
-     - S21 at 3 GHz 4.57 to 6.33 dB, at least 3.8 dB
+     - 5319 um2
+     - S21 at 3 GHz 7.15 to 8.46 dB, at least 3.8 dB
    * - trim_dac
      - 19321 um2
      - INL 0.09 to 0.44, at most 0.5 LSB
 
-The drawn core is 0.026 mm2 without the inductors, the top's MIMs and its
+The drawn core is 0.027 mm2 without the inductors, the top's MIMs and its
 decoupling (8400 um2 of MOS gate). Each leaf is DRC-clean in KLayout's and
 Magic's rules and matches its schematic in Netgen (signoff/LEAF.toml). In
 trim_dac, each bit's current step against bit 0's is 1.998, 3.984, 7.918 and

@@ -193,13 +193,14 @@ LVS match and one row on the leaf alone, simulated on its extracted netlist.
 
 | Leaf | Floor plan | Area | Own row, extracted, over its 3 corners |
 |---|---|---|---|
-| stage1 | M1 in groups of 12 fingers with the replica halves about the centre, dummies and one guard ring; RL and RS interleaved in one array; MT and RB1 beside | 2267 um2 | gm_r RS 2.68 to 2.76, within 2.0-4.0 |
-| stage2 | M2 and M3 as one cascode array with dummies and a guard ring; RD in one array; CD, CC2 and RB2 beside; the whole cell under the substrate marker, so that VSS2 stays its own net in the top | 3930 um2 | S21 at 3 GHz 4.57 to 6.33 dB, at least 3.8 dB |
+| stage1 | M1 in groups of 12 fingers with the replica halves about the centre, dummies and one guard ring, metal1 on M1's stripes only where strapped; RL and RS interleaved in one array; MT and RB1 beside | 2769 um2 | gm_r RS 2.64 to 2.79, within 2.0-4.0 |
+| stage2 | M2 and M3 as one cascode array with dummies and a guard ring; RD in one array; CD, CC2 and RB2 beside; the whole cell under the substrate marker, so that VSS2 stays its own net in the top | 5319 um2 | S21 at 3 GHz 7.15 to 8.46 dB, at least 3.8 dB |
 | trim_dac | DAC units in one common-centroid array; bank, mirrors and MB1/MCB/MCD together; the string in one array; MIMs at the edge | 19321 um2 | INL 0.09 to 0.44 LSB, at most 0.5 LSB |
 
-The drawn core is 0.026 mm2 without the inductors, the top's MIMs and the
+The drawn core is 0.027 mm2 without the inductors, the top's MIMs and the
 decoupling (8400 um2 of MOS gate, not drawn yet). The figures of
-the table are from the leaves' sign-off runs of revision eb710a4. The
+the table are from the leaves' sign-off runs, of revision 91fbc37 for stage1
+and stage2 and of eb710a4 for trim_dac. The
 pictures below are rendered from the GDS by `layout/render.py`.
 
 ![stage1](doc/layout_stage1.png)
