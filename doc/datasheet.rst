@@ -34,7 +34,7 @@ the schematics, the extracted layout or the model.
     RFIN -CB-LG-+-G1 [stage1: M1 lvt 480 um, replica pair M1/8]  D1 -CC- G2 [stage2: M2/M3 cascode]  D2 -CO- RFOUT
                 S1 -LS- VSSLS    RL (PK1) LPK to VDD1                    RD || LD || CD to VDD2, source on VSS2
     [bias_gen: beta multiplier, RB of RL's unit] -> I0, 10 uA                          (bias and logic: VDDA, VSSA)
-       -> [trim_dac: I = I0 (0.40 + 0.04 code)] -> MB1 (M1/48), MB2/MB3 (M2/32), tail diode (MT/24)
+       -> [trim_dac: I = I0 (0.40 + 0.04 code)] -> MB1 (M1/48), MB2/MB3 (M2/58), tail diode (MT/24)
     VREF 1.2 V -> [ref_divider: 6 + 7 + 6 units, swap quad] -> VIP/VIN -> replica -> VRP/VRN
                                                            -> VKP/VKN ----------------> [comparator] -> CMP
     CLK 10 MHz, RST_N -> [sar_fsm] <- CMP -> CODE[4:0], SWAP, DONE, RAIL;  OVR, OVR_WORD[5:0]
@@ -707,18 +707,18 @@ carry estimates.
 
    * - Leaf
      - Area
-     - Own row, extracted, over tt, ss_hot, ff_cold (``signoff run signoff/LEAF.toml``, revision eb710a4)
+     - Own row, extracted, over tt, ss_hot, ff_cold (``signoff run signoff/LEAF.toml``, revision 91fbc37 for stage1 and stage2, eb710a4 for trim_dac)
    * - stage1
-     - 2267 um2
-     - gm_r RS 2.68 to 2.76, within 2.0-4.0
+     - 2769 um2
+     - gm_r RS 2.64 to 2.79, within 2.0-4.0
    * - stage2
-     - 3930 um2
-     - S21 at 3 GHz 4.57 to 6.33 dB, at least 3.8 dB
+     - 5319 um2
+     - S21 at 3 GHz 7.15 to 8.46 dB, at least 3.8 dB
    * - trim_dac
      - 19321 um2
      - INL 0.09 to 0.44, at most 0.5 LSB
 
-The drawn core is 0.026 mm2 without the inductors, the top's MIMs and its
+The drawn core is 0.027 mm2 without the inductors, the top's MIMs and its
 decoupling (8400 um2 of MOS gate). Each leaf is DRC-clean in KLayout's and
 Magic's rules and matches its schematic in Netgen (signoff/LEAF.toml). In
 trim_dac, each bit's current step against bit 0's is 1.998, 3.984, 7.918 and
