@@ -3,8 +3,9 @@ loop_gain: loop gain of the two bias references, broken at their mirror gates
 * loop_gain.sp  loop gain of the VB1 and VB2 references at codes 0, 12, 31
 * ----------------------------------------------------------------------------
 * Run by pelwideband.bench for the bench biasloop. In trim_dac, the gate of
-* MB1 (on VB1, channel from X to VSS) and of MB2 (on VB2, from Z to VSS) is
-* moved onto its own node brk_vbN, joined back to VBN through a source
+* MB1 (on VB1, channel from X to VSS; the servo's loop, from X through the
+* servo back to VB1) and of MB2 (on VB2, from Z to VSS) is moved onto its
+* own node brk_vbN, joined back to VBN through a source
 * Vinj_vbN (DC 0, so the loops stay closed at DC). One source at a time
 * drives AC 1, the other is set to AC 0 and is a short. The loop gain is
 * T = -v(VBN) / v(brk_vbN); record loop_stageN_CODE.dat holds frequency,

@@ -3,9 +3,17 @@
 * ----------------------------------------------------------------------------
 * I_dac = I0 (0.40 + 0.04 code) from 10 fixed and 1/2/4/8/16 switched PMOS
 * units of I0/25; at code 12 one bank unit carries I_dac = 8.8 uA.
-* Bank outputs in units: MB1 14, MCD 2, tail diode 7, MB2 stack 14, VC2
-* diode 2. MB1 sits at M1's VDS under a cascode; MB2/MB3 copy the M2/M3
-* cascode, so M2 sits at its own VDS.
+* Bank outputs in units: MB1 14, tail diode 7, MB2 stack 14, VC2 diode 2,
+* and 4 to each fold of the servo. MB1 sits at M1's VDS: a folded-cascode
+* servo drives VB1 until MB1's drain X equals Y, which hangs under 4 units
+* of RL's resistor and carries MB1's 14 units, so Y copies D1 with VDD,
+* code and corner. MB2/MB3 copy the M2/M3 cascode, so M2 sits at its own VDS.
+* Every resistor is a width-model res_high_po unit of l >= 5 um, so the
+* body, not the contacts, sets its corner swing.
+* I(M1)/(4 I_tail) at the calibrated code is 0.96 to 1.03 over the corners:
+* M1 runs 3 to 8 % below 48 MB1 (its source sits on LS's loss), MT 7 %
+* below 24 MTD (MT at VDS 0.3 V) and MB1's bank output 2 to 3 % below the
+* tail diode's (notes/mb1-cascode-headroom.md).
 
 .subckt trim_dac IREF CODE4 CODE3 CODE2 CODE1 CODE0 VB1 VB2 VC2 ITAIL VDD VSS
 
@@ -45,12 +53,10 @@ XMN2  VQC  NS   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=32 nf=8 AD=4.64 AS=5.8 PD=
 * from code 19 at ss 105 C (notes/layout-trim_dac-bank-headroom.md)
 XMP1  A1   VQ   VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=8 AD=2.32 AS=2.9 PD=18.32 PS=22.9 ; 4 units
 XMP1C VQ   VQC  A1  VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=8 AD=2.32 AS=2.9 PD=18.32 PS=22.9
-XRQ   VQ   VQC  VSS sky130_fd_pr__res_high_po w=0.69 l=3.5 ; ~2.5 kohm
+XRQ   VQ   VQC  VSS sky130_fd_pr__res_high_po_1p41 l=7 ; ~1.9 kohm, long so the body sets its corner swing
 
 XMPB1  AB1  VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=56 nf=28 AD=8.12 AS=8.7 PD=64.12 PS=68.7 ; 14 units to MB1
-XMPB1C P    VQC AB1 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=56 nf=28 AD=8.12 AS=8.7 PD=64.12 PS=68.7
-XMPG   AG   VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74 ; 2 units to MCD
-XMPGC  G    VQC AG  VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74
+XMPB1C X    VQC AB1 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=56 nf=28 AD=8.12 AS=8.7 PD=64.12 PS=68.7
 XMPT   AT   VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=28 nf=14 AD=4.06 AS=4.64 PD=32.06 PS=36.64 ; 7 units to the tail diode
 XMPTC  ITAIL VQC AT VDD sky130_fd_pr__pfet_01v8 L=0.5 W=28 nf=14 AD=4.06 AS=4.64 PD=32.06 PS=36.64
 XMPB2  AB2  VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=56 nf=28 AD=8.12 AS=8.7 PD=64.12 PS=68.7 ; 14 units to the MB2 stack
@@ -58,34 +64,36 @@ XMPB2C VB2  VQC AB2 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=56 nf=28 AD=8.12 AS=8.7 
 XMPC   AC   VQ  VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74 ; 2 units to the VC2 diode
 XMPCC  VC2  VQC AC  VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.74
 
-* stage-1 reference: MB1 = M1/48 takes 14 bank units through the cascode
-* MCB, whose gate G sits one VGS above Y; Y hangs under 13 units (48 x
-* (RL + LPK loss): 79 + 7 ohm) and carries 14 I_dac, so X = Y follows D1
-* with VDD, code and corner. MF lifts P above X, so MB1 is a diode through
-* MCB.
+* stage-1 reference: MB1 = M1/48 takes 14 bank units at X; the servo
+* holds X at Y, which hangs under 4 units of RL's and carries the same 14
+* units from the NS mirror, so X follows D1 with VDD, code and corner
 XMB1  X    VB1  VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 AD=1.45 AS=2.9 PD=10.58 PS=21.16 ; 2 x 5 um, M1's finger
-XMCB  P    G    X   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=14 nf=2 AD=2.03 AS=4.06 PD=14.58 PS=29.16 ; 14 units
-XMF   VDD  P    VB1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58 ; VGS ~0.45 V
-XMNF  VB1  NS   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=32 nf=8 AD=4.64 AS=5.8 PD=34.32 PS=42.9 ; 4 x I_dac, so VB1's pole sits well above the loop's crossover
-XMCD  G    G    Y   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; MCB/7 at 2 units, same VGS
-XMNB  Y    NS   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=128 nf=32 AD=18.56 AS=19.72 PD=137.28 PS=145.86 ; 16 x I_dac: string plus MCD
-XRLR1  VDD  NY1  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR2  NY1  NY2  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR3  NY2  NY3  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR4  NY3  NY4  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR5  NY4  NY5  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR6  NY5  NY6  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR7  NY6  NY7  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR8  NY7  NY8  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR9  NY8  NY9  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR10 NY9  NY10 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR11 NY10 NY11 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR12 NY11 NY12 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRLR13 NY12 Y    VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+XMNB  Y    NS   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=112 nf=28 AD=16.24 AS=17.4 PD=120.12 PS=128.7 ; 14 x I_dac, MB1's current
+XRY1  VDD  NY1  VSS sky130_fd_pr__res_high_po_2p85 l=7 ; 4 units of RL's 12, in series: 48 RL exactly, 3.76 kohm against 48 (RL + LPK loss) = 3.83 kohm
+XRY2  NY1  NY2  VSS sky130_fd_pr__res_high_po_2p85 l=7
+XRY3  NY2  NY3  VSS sky130_fd_pr__res_high_po_2p85 l=7
+XRY4  NY3  Y    VSS sky130_fd_pr__res_high_po_2p85 l=7
 
+* servo: folded cascode with an NMOS input, so X and Y may sit from 0.55 V
+* up to VDD - 0.1 V; the fold sources and cascodes are bank units on VQ and
+* VQC. Each input has a tail of its own and RDG between the sources: the
+* slew current is the 4-unit tail, while RDG keeps the gain that the phase
+* margin allows, so VB1 settles within 0.7 us of the supply ramp at ss -40 C.
+XMSX  FX   X    SX   VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2 AD=2.9 AS=5.8 PD=20.58 PS=41.16 ; 2 x I_dac, weak inversion: VGS ~0.45 V
+XMSY  FY   Y    SY   VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2 AD=2.9 AS=5.8 PD=20.58 PS=41.16
+XRDG1 SX   NDG  VSS  sky130_fd_pr__res_high_po_0p69 l=15 ; 2 units in series, ~15 kohm: gm of the pair down to ~1/6
+XRDG2 NDG  SY   VSS  sky130_fd_pr__res_high_po_0p69 l=15
+XMSTX SX   NS   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 AD=2.32 AS=3.48 PD=17.16 PS=25.74 ; 2 x I_dac
+XMSTY SY   NS   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 AD=2.32 AS=3.48 PD=17.16 PS=25.74
+XMPFX FX   VQ   VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=8 AD=2.32 AS=2.9 PD=18.32 PS=22.9 ; 4 units, 2 left for the fold
+XMPFY FY   VQ   VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=8 AD=2.32 AS=2.9 PD=18.32 PS=22.9
+XMCFX OX   VQC  FX  VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=8 AD=2.32 AS=2.9 PD=18.32 PS=22.9 ; 4 units at half density: at 2 units FY rose and its source gave 18 of 25 uA when slewing
+XMCFY VB1  VQC  FY  VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=8 AD=2.32 AS=2.9 PD=18.32 PS=22.9
+XMMX  OX   OX   VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; L = 1 um: the mirror's pole sits well above the crossover
+XMMY  VB1  OX   VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 
 XCB1  VB1  VSS  sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; ~0.5 pF, RF ground for RB1
-XCP   P    VSS  sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; ~4 pF, dominant pole of the MB1 loop
+XCP   VB1  VSS  sky130_fd_pr__cap_mim_m3_1 w=55 l=55 ; ~6 pF, the servo's dominant pole: 69 deg at least (code 31, ss 105 C, extracted)
 
 * stage-2 reference: MB2/MB3 = M2/M3 / 32, wide-swing cascode
 XMB3  VB2  VC2  Z   VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 AD=1.45 AS=2.9 PD=10.58 PS=21.16

@@ -5,8 +5,9 @@
 # above it: source, drain and gate lines go straight up in metal1 (metal3 for
 # stacked pins) to one metal2 trunk a net, and metal3 lines at the left edge
 # join a net's trunks across rows. Rows from the bottom: MIMs, resistor
-# string (above the small MIMs), NMOS and RQ, NMOS with the code
-# inverters, PMOS bank with the bit switches, four rows of DAC units.
+# string (above the small MIMs), NMOS and RQ, NMOS with the servo's pair
+# and the code inverters, PMOS bank with the servo's folds and the bit
+# switches, four rows of DAC units.
 # Units: um. Run by make from build/layout; writes trim_dac.mag and .gds.
 
 set top trim_dac
@@ -193,13 +194,15 @@ set X0 0.0          ;# left edge of the rows; edge lines sit left of it
 set y 0.0
 
 # ---- row 1: MIM decoupling at the bottom edge -------------------------------
-# CP (45 x 45 um in the schematic) is a 2 x 2 array of 22.5 um squares.
+# CP (55 x 55 um in the schematic) is a 2 x 2 array of 27.5 um squares;
+# CP and CB1 both sit on VB1.
 
-set cp  [gen sky130_fd_pr__cap_mim_m3_1 w 22.5 l 22.5 nx 2 ny 2]
+set cpw 27.5
+set cp  [gen sky130_fd_pr__cap_mim_m3_1 w $cpw l $cpw nx 2 ny 2]
 set cb2 [gen sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
 set cb1 [gen sky130_fd_pr__cap_mim_m3_1 w 16 l 16]
 set x $X0
-foreach {d inst net} [list $cp XCP P $cb2 XCB2 VB2 $cb1 XCB1 VB1] {
+foreach {d inst net} [list $cp XCP VB1 $cb2 XCB2 VB2 $cb1 XCB1 VB1] {
     lassign [dict get $d m3] a1 b1 a2 b2
     set ox [expr {$x - $a1}]
     set oy [expr {$y - $b1}]
@@ -207,9 +210,9 @@ foreach {d inst net} [list $cp XCP P $cb2 XCB2 VB2 $cb1 XCB1 VB1] {
     set ytop [expr {$oy + $b2}]
     if {$inst eq "XCP"} {
         # top and bottom plates: the generator's metal4 stubs of both columns
-        foreach xs {-13.51 12.05} { req $net m4 [expr {$ox + $xs}] [expr {$oy + 23.9}] }
-        foreach xs {-0.86 24.70}  { req VSS m4 [expr {$ox + $xs}] [expr {$oy + 23.9}] }
-        top_at [expr {$oy + 25.0}]
+        foreach xs [list [expr {-$cpw / 2 - 2.26}] [expr {$cpw / 2 + 0.8}]] { req $net m4 [expr {$ox + $xs}] [expr {$oy + $cpw + 1.4}] }
+        foreach xs [list -0.86 [expr {$cpw + 2.2}]] { req VSS m4 [expr {$ox + $xs}] [expr {$oy + $cpw + 1.4}] }
+        top_at [expr {$oy + $cpw + 2.5}]
     } else {
         lassign [dict get $d cap] c1 e1 c2 e2
         set xc [expr {$ox + ($c1 + $c2) / 2.0}]
@@ -223,15 +226,15 @@ foreach {d inst net} [list $cp XCP P $cb2 XCB2 VB2 $cb1 XCB1 VB1] {
     if {$inst eq "XCB2"} { set slot [list [expr {$ox + $a1}] [expr {$ytop + 3.0}]] }
 }
 
-# ---- the 13-unit string, one array above CB2 and CB1 -----------------------
-# Dummy, bars 1-13, dummy. VDD on bar 1's top head, Y on bar 13's bottom
-# head (up in metal3, clear of the MIM lines).
+# ---- the 4-unit string, one array above CB2 and CB1 ------------------------
+# Dummy, bars 1-4, dummy, each bar one 2.85/7 um unit of RL's. VDD on bar
+# 1's top head, Y on bar 4's.
 
-proc resbars {d ox oy n} {
+proc resbars {d ox oy n {w 2.85}} {
     lassign [dict get $d res] r1 r2 r3 r4
-    set q [expr {($r3 - $r1 - 2.85) / ($n - 1.0)}]
+    set q [expr {($r3 - $r1 - $w) / ($n - 1.0)}]
     set xs {}
-    for {set i 0} {$i < $n} {incr i} { lappend xs [expr {$ox + $r1 + 1.425 + $i * $q}] }
+    for {set i 0} {$i < $n} {incr i} { lappend xs [expr {$ox + $r1 + $w / 2.0 + $i * $q}] }
     return $xs
 }
 proc reslink {d ox oy xa xb top} {
@@ -246,25 +249,18 @@ proc resdummy {d ox oy xb} {
     rect locali [expr {$xb - 0.5}] [expr {$oy + $c4 - 0.3}] [expr {$xb + 0.5}] [expr {$oy + $l4 - 0.05}]
     rect locali [expr {$xb - 0.5}] [expr {$oy + $l2 + 0.05}] [expr {$xb + 0.5}] [expr {$oy + $c2 + 0.3}]
 }
-set rl [gen sky130_fd_pr__res_high_po_2p85 l 1.5 nx 15 guard 1 viagr 100]
+set rl [gen sky130_fd_pr__res_high_po_2p85 l 7 nx 6 guard 1 viagr 100]
 lassign $slot sx sy
 lassign [dict get $rl li] l1 l2 l3 l4
 set oxl [expr {$sx - $l1}]
 set oyl [expr {$sy - $l2}]
-place $rl $oxl $oyl XRLA
-set bl [resbars $rl $oxl $oyl 15]
-for {set i 1} {$i < 13} {incr i} { reslink $rl $oxl $oyl [lindex $bl $i] [lindex $bl [expr {$i + 1}]] [expr {$i % 2 == 0}] }
+place $rl $oxl $oyl XRYA
+set bl [resbars $rl $oxl $oyl 6]
+for {set i 1} {$i < 4} {incr i} { reslink $rl $oxl $oyl [lindex $bl $i] [lindex $bl [expr {$i + 1}]] [expr {$i % 2 == 0}] }
 lassign [dict get $rl xpc] c1 c2 c3 c4
-foreach i {0 14} { resdummy $rl $oxl $oyl [lindex $bl $i] }
+foreach i {0 5} { resdummy $rl $oxl $oyl [lindex $bl $i] }
 req VDD m1 [lindex $bl 1] [expr {$oyl + $c4 - 0.1}]
-# Y: the metal3 line keeps 0.8 um from the MIM lines
-set xy [lindex $bl 13]
-foreach dx {0 -0.9 0.9} {
-    set ok 1
-    foreach r $R { if {[lindex $r 1] ne "m1" && abs([lindex $r 2] - ($xy + $dx)) < 0.8} { set ok 0 } }
-    if {$ok} { set xy [expr {$xy + $dx}]; break }
-}
-req Y st $xy [expr {$oyl + $c2 + 0.35}]
+req Y m1 [lindex $bl 4] [expr {$oyl + $c4 - 0.1}]
 lassign [dict get $rl m1] m1a m1b m1c m1d
 req VSS m1 [expr {$oxl + $m1c - 0.115}] [expr {$oyl + $m1d - 0.05}]
 top_at [expr {$oyl + $l4 + 0.3}]
@@ -299,19 +295,21 @@ proc codecells {x y} {
     top_at [expr {$y + 3.2}]
 }
 
-# ---- rows 2-3: NMOS mirrors, stage references, tail diode, code path ------
-# The 2-finger lvt devices of 0.15 um are drawn as two single fingers, each
-# with its own ring: at that pitch the generator staggers the gate contacts.
-# MB1 and MB2/MB3 sit between their halves (MCB, MB3) for a common centroid.
+# ---- rows 2-3: NMOS mirrors, servo, stage references, tail diode, code path
+# The 2-finger lvt devices are drawn as two single fingers, each with its
+# own ring: at 0.15 um the generator staggers the gate contacts. The servo's
+# pair is drawn XYYX and MB2 sits about MB3, for a common centroid.
 # {inst model W l nf {gate drain source body}}, W the total width
 
 set nf  sky130_fd_pr__nfet_01v8
 set nfl sky130_fd_pr__nfet_01v8_lvt
 set x [mosrow $X0 $y [list \
+    [list XMSTX $nf 16 2 4 {NS SX VSS VSS}] \
     [list XMN1 $nf 8 2 2 {NS NS VSS VSS}] \
-    [list XMNB $nf 128 2 32 {NS Y VSS VSS}] ]]
+    [list XMSTY $nf 16 2 4 {NS SY VSS VSS}] \
+    [list XMNB $nf 112 2 28 {NS Y VSS VSS}] ]]
 # RQ: VQ on the top head, VQC from the bottom head up in metal3
-set rq [gen sky130_fd_pr__res_high_po_0p69 l 3.5 nx 1 guard 1 viagr 100]
+set rq [gen sky130_fd_pr__res_high_po_1p41 l 7 nx 1 guard 1 viagr 100]
 lassign [dict get $rq li] l1 l2 l3 l4
 set ox [expr {$x - $l1}]
 set oy [expr {$y - $l2}]
@@ -323,16 +321,31 @@ req VQC st $xc [expr {$oy + $c2 + 0.35}]
 lassign [dict get $rq m1] m1a m1b m1c m1d
 req VSS m1 [expr {$ox + $m1c - 0.115}] [expr {$oy + $m1d - 0.05}]
 top_at [expr {$oy + $l4 + 0.3}]
+# RDG: two bars joined at the bottom heads, SX and SY on the top heads
+set rd [gen sky130_fd_pr__res_high_po_0p69 l 15 nx 2 guard 1 viagr 100]
+lassign [dict get $rd li] l1 l2 l3 l4
+set ox [expr {$ox + [lindex [dict get $rq li] 2] + 1.2 - $l1}]
+set oy [expr {$y - $l2}]
+place $rd $ox $oy XRDG
+set bd [resbars $rd $ox $oy 2 0.69]
+reslink $rd $ox $oy [lindex $bd 0] [lindex $bd 1] 0
+lassign [dict get $rd xpc] c1 c2 c3 c4
+req SX m1 [lindex $bd 0] [expr {$oy + $c4 - 0.1}]
+req SY m1 [lindex $bd 1] [expr {$oy + $c4 - 0.1}]
+lassign [dict get $rd m1] m1a m1b m1c m1d
+req VSS m1 [expr {$ox + $m1c - 0.115}] [expr {$oy + $m1d - 0.05}]
+top_at [expr {$oy + $l4 + 0.3}]
 set y [expr {[channel] + 1.5}]
 set x [mosrow $X0 $y [list \
     [list XMN2 $nf 32 2 8 {NS VQC VSS VSS}] \
-    [list XMNF $nf 32 2 8 {NS VB1 VSS VSS}] \
-    [list XMCD  $nfl 2 0.15 1 {G G Y VSS}] \
-    [list XMCBA $nfl 7 0.15 1 {G P X VSS}] \
+    [list XMMX $nf 4 1 1 {OX OX VSS VSS}] \
+    [list XMMY $nf 4 1 1 {OX VB1 VSS VSS}] \
+    [list XMSXA $nfl 10 0.5 1 {X FX SX VSS}] \
+    [list XMSYA $nfl 10 0.5 1 {Y FY SY VSS}] \
+    [list XMSYB $nfl 10 0.5 1 {Y FY SY VSS}] \
+    [list XMSXB $nfl 10 0.5 1 {X FX SX VSS}] \
     [list XMB1A $nfl 5 0.15 1 {VB1 X VSS VSS}] \
     [list XMB1B $nfl 5 0.15 1 {VB1 X VSS VSS}] \
-    [list XMCBB $nfl 7 0.15 1 {G P X VSS}] \
-    [list XMF   $nfl 10 0.5 2 {P VDD VB1 VSS}] \
     [list XMB2A $nfl 5 0.15 1 {VB2 Z VSS VSS}] \
     [list XMB3A $nfl 5 0.15 1 {VC2 VB2 Z VSS}] \
     [list XMB3B $nfl 5 0.15 1 {VC2 VB2 Z VSS}] \
@@ -343,16 +356,16 @@ set x [mosrow $X0 $y [list \
 codecells [expr {$x + 2.0}] $y
 set y [expr {[channel] + 2.0}]
 
-# ---- rows 4-5: PMOS cascode bank, units of 2 x 2/0.5 um; bit switches ------
+# ---- rows 4-5: PMOS cascode bank, units of 2 x 2/0.5 um; servo folds; bit switches
 
 set pf sky130_fd_pr__pfet_01v8
 mosrow $X0 $y [list \
     [list XMP1   $pf 16 0.5 8  {VQ A1 VDD VDD}] \
     [list XMP1C  $pf 16 0.5 8  {VQC VQ A1 VDD}] \
-    [list XMPG   $pf 8 0.5 4   {VQ AG VDD VDD}] \
-    [list XMPGC  $pf 8 0.5 4   {VQC G AG VDD}] \
+    [list XMPFX  $pf 16 0.5 8  {VQ FX VDD VDD}] \
+    [list XMPFY  $pf 16 0.5 8  {VQ FY VDD VDD}] \
     [list XMPB1  $pf 56 0.5 28 {VQ AB1 VDD VDD}] \
-    [list XMPB1C $pf 56 0.5 28 {VQC P AB1 VDD}] \
+    [list XMPB1C $pf 56 0.5 28 {VQC X AB1 VDD}] \
     [list XMS0   $pf 1 0.15 1 {CB0 NS D0 VDD}] \
     [list XMS1   $pf 1 0.15 1 {CB1 NS D1 VDD}] \
     [list XMS2   $pf 1 0.15 1 {CB2 NS D2 VDD}] \
@@ -361,6 +374,8 @@ mosrow $X0 $y [list \
 nwell_row
 set y [expr {[channel] + 2.0}]
 mosrow $X0 $y [list \
+    [list XMCFX  $pf 16 0.5 8  {VQC OX FX VDD}] \
+    [list XMCFY  $pf 16 0.5 8  {VQC VB1 FY VDD}] \
     [list XMPT   $pf 28 0.5 14 {VQ AT VDD VDD}] \
     [list XMPTC  $pf 28 0.5 14 {VQC ITAIL AT VDD}] \
     [list XMPC   $pf 8 0.5 4   {VQ AC VDD VDD}] \

@@ -222,7 +222,8 @@ def noise(context):
 
 # ---- biasloop --------------------------------------------------------------
 
-LOOPS = {"stage1": ("VB1", ("X", "VSS")), "stage2": ("VB2", ("Z", "VSS"))}       # MB1, MB2: gate, channel
+# MB1, whose gate the servo drives, and MB2: gate, channel
+LOOPS = {"stage1": ("VB1", ("X", "VSS")), "stage2": ("VB2", ("Z", "VSS"))}
 LOOP_CODES = (0, 12, 31)                # as benches/loop_gain.sp and bias_ratio.sp step them
 RATIO = {"m1": ("G1", ("D1", "S1")), "tail": ("ITAIL", ("ST", "VSS"))}           # M1, MT in stage1: gate, channel
 
@@ -237,7 +238,11 @@ def dac_net(net):
 
 
 def biasloop(context):
-    """Loop gain of each bias reference, broken at its mirror gate, and I(M1)/(4 I_tail) at codes 0, 12, 31 and the calibrated code."""
+    """Loop gain of each bias reference, broken at its mirror gate, and I(M1)/(4 I_tail) at codes 0, 12, 31 and the calibrated code.
+
+    The stage-1 loop is the servo that holds MB1's drain at Y; pm_deg is the
+    least margin of both loops over the three codes.
+    """
     calibrated, _ = calibrate(context)
     text = context.netlist.read_text()
 
@@ -252,18 +257,7 @@ def biasloop(context):
     context.write_preamble("loop_preamble.inc", cells)
     records = [f"loop_{stage}_{code}.dat" for stage in LOOPS for code in LOOP_CODES]
     run_deck(context, "loop_gain", "loop_gain", outputs=records)
-    margins = []
-    for record in records:
-        path = context.folder / record
-        if not path.is_file():
-            raise MeasurementError(f"{record}: missing loop-gain record")
-        try:
-            table = np.loadtxt(path, ndmin=2)
-        except ValueError:
-            raise MeasurementError(f"{record}: garbled loop-gain record") from None
-        if table.ndim != 2 or table.shape[1] != 3:
-            raise MeasurementError(f"{record}: garbled loop-gain record")
-        margins.append(loop.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]))
+    margins = loop.least_margins(context.folder, LOOPS, LOOP_CODES)
 
     # benches/bias_ratio.sp: the devices of M1 and MT as the netlist holds them
     # (the kit's model reports [id] in the direction a finger conducts, however it is listed)
@@ -280,7 +274,8 @@ def biasloop(context):
             raise MeasurementError(f"no bias currents printed at code {value}")
         ratios[value] = m1 / (4 * tail)
     errors = [100 * (ratios[value] - 1) for value in LOOP_CODES]
-    return {"code": calibrated, "pm_deg": min(margins), "ratio_err_pct": max(errors, key=abs),
+    return {"code": calibrated, "pm_deg": min(margins.values()), "pm_servo_deg": margins["stage1"], "pm_stage2_deg": margins["stage2"],
+            "ratio_err_pct": max(errors, key=abs),
             "ratio_cal": ratios[calibrated], "ratio_cal_err_pct": 100 * (ratios[calibrated] - 1)}
 
 

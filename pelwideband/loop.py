@@ -2,6 +2,7 @@
 # loop.py  loop breaking and phase margin of the bias references
 # ----------------------------------------------------------------------------
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -78,3 +79,25 @@ def phase_margin(freq, gain):
     share = x0 / (x0 - x1)
     crossing = phase[i - 1] + share * (phase[i] - phase[i - 1])
     return float(180 + np.degrees(crossing))
+
+
+def record_margin(path):
+    """Phase margin in degrees of the loop-gain record `path`: rows of frequency, Re T and Im T.
+
+    A missing record, or one that is not three columns of numbers, raises.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path.name}: missing loop-gain record")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        raise MeasurementError(f"{path.name}: garbled loop-gain record") from None
+    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 2:
+        raise MeasurementError(f"{path.name}: garbled loop-gain record")
+    return phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2])
+
+
+def least_margins(folder, loops, codes):
+    """{loop: least phase margin over `codes`} from the records loop_LOOP_CODE.dat in `folder`."""
+    return {name: min(record_margin(Path(folder) / f"loop_{name}_{code}.dat") for code in codes) for name in loops}

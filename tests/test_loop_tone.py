@@ -105,6 +105,47 @@ def test_non_finite_loop_gain_fails(where):
         loop.phase_margin(LOG, gain)
 
 
+# ---- loop-gain records -------------------------------------------------------
+
+def write_record(path, gain, freq=LOG):
+    """A record as loop_gain.sp writes it: frequency, Re T, Im T."""
+    np.savetxt(path, np.column_stack([freq, gain.real, gain.imag]))
+    return path
+
+
+def test_record_margin_known(tmp_path):
+    second = 1e6 * math.sqrt(100 ** 2 / 2 - 1)
+    record = write_record(tmp_path / "loop_servo_0.dat", poles(LOG, 100, 1e6, second))
+    assert loop.record_margin(record) == pytest.approx(135 - math.degrees(math.atan(second / 1e6)), abs=0.05)
+
+
+@pytest.mark.parametrize("seconds", [(2e8, 5e7, 1e8), (5e7, 2e8, 1e8), (1e8, 2e8, 5e7)])
+def test_least_margins_each_loop(tmp_path, seconds):
+    # the servo's margin falls with its second pole; the other loop has one pole alone
+    for code, second in zip((0, 12, 31), seconds):
+        write_record(tmp_path / f"loop_servo_{code}.dat", poles(LOG, 100, 1e6, second))
+        write_record(tmp_path / f"loop_other_{code}.dat", poles(LOG, 30 + code, 1e6))
+    least = loop.least_margins(tmp_path, ["servo", "other"], (0, 12, 31))
+    assert least["servo"] == pytest.approx(exact_margin(100, 1e6, 5e7), abs=0.2)
+    assert least["servo"] < 70
+    assert least["other"] == pytest.approx(90, abs=1)
+
+
+def test_least_margins_missing_record_fails(tmp_path):
+    for code in (0, 12):
+        write_record(tmp_path / f"loop_servo_{code}.dat", poles(LOG, 100, 1e6))
+    with pytest.raises(MeasurementError, match="missing"):
+        loop.least_margins(tmp_path, ["servo"], (0, 12, 31))
+
+
+@pytest.mark.parametrize("text", ["1e3 100 0\n1e4 99\n", "frequency re im\nnot numbers here\n", "1e3 100 0\n", "1e3 100\n1e4 99\n"])
+def test_record_margin_garbled_fails(tmp_path, text):
+    record = tmp_path / "loop_servo_0.dat"
+    record.write_text(text)
+    with pytest.raises(MeasurementError, match="garbled"):
+        loop.record_margin(record)
+
+
 # ---- loop breaking ---------------------------------------------------------
 
 NETLIST = """* two references
@@ -375,7 +416,7 @@ def test_compression_non_finite_gain_fails(where):
     ("vb1", "xip.vb1"),
     ("ITAIL", "xip.itail"),
     ("CODE4", "xip.ck4"),
-    ("P", "xip.xdac.p"),
+    ("X", "xip.xdac.x"),
     ("VQC", "xip.xdac.vqc"),
 ])
 def test_dac_net(net, path):

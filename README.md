@@ -19,7 +19,7 @@ the gain at the other.
              S1 -LS- VSSLS   RL (PK1) LPK VDD1           RD || LD || CD to VDD2, source on VSS2
  [bias_gen: beta multiplier, RB of RL's unit] -> I0 10 uA sink               (bias and logic on VDDA, VSSA)
    -> [trim_dac: I = I0 (0.40 + 0.04 code), PMOS cascode bank]
-        -> MB1 under cascode MCB at D1's copy -> VB1 -RB1- G1
+        -> MB1, held by a servo at Y, D1's copy -> VB1 -RB1- G1
         -> MB2/MB3 stack -> VB2, VC2;  tail diode -> ITAIL
  VREF 1.2 V -> [ref_divider: 6+7+6 units, swap quad] -> VIP/VIN -> [replica pair in stage1] -> VRP/VRN
                                                      -> VKP/VKN --------------------------> [comparator] -> CMP
@@ -195,11 +195,13 @@ LVS match and one row on the leaf alone, simulated on its extracted netlist.
 |---|---|---|---|
 | stage1 | M1 in groups of 12 fingers with the replica halves about the centre, dummies and one guard ring; RL and RS interleaved in one array; MT and RB1 beside | 2267 um2 | gm_r RS 2.68 to 2.76, within 2.0-4.0 |
 | stage2 | M2 and M3 as one cascode array with dummies and a guard ring; RD in one array; CD, CC2 and RB2 beside; the whole cell under the substrate marker, so that VSS2 stays its own net in the top | 3930 um2 | S21 at 3 GHz 4.57 to 6.33 dB, at least 3.8 dB |
-| trim_dac | DAC units in one common-centroid array; bank, mirrors and MB1/MCB/MCD together; the string in one array; MIMs at the edge | 19321 um2 | INL 0.09 to 0.44 LSB, at most 0.5 LSB |
+| trim_dac | DAC units in one common-centroid array; bank with the servo's folds, mirrors, MB1 and the servo's pair together; the string in one array; MIMs at the edge | 23916 um2 | INL 0.09 to 0.42 LSB, at most 0.5 LSB |
 
 The drawn core is 0.026 mm2 without the inductors, the top's MIMs and the
 decoupling (8400 um2 of MOS gate, not drawn yet). The figures of
-the table are from the leaves' sign-off runs of revision eb710a4. The
+the table are from the leaves' sign-off runs of revision eb710a4, except
+trim_dac's, which come from its sign-off run on the revision that adds the
+MB1 servo (the drawn core's total is still eb710a4's). The
 pictures below are rendered from the GDS by `layout/render.py`.
 
 ![stage1](doc/layout_stage1.png)
