@@ -26,7 +26,7 @@ XCB   A1   RFIN sky130_fd_pr__cap_mim_m3_1 w=55 l=55 ; ~6 pF input block, 9 ohm 
 XLG   A1   G1   ind_q8 L={lg} ; with LS and Cgs, the lower resonance
 XS1   G1 S1 D1 VB1 ITAIL VIP VIN VRP VRN PK1 VDD1 VSSA stage1
 XLS   S1   VSSLS ind_q8 L={ls} ; sets Re(Zin) ~ wT LS, upper resonance with the source node
-XLPK  PK1  VDD1 ind_q8 L=0.5n ; 9 ohm at 3 GHz against RL 79: D1 stays resistive in band, so the trimmed gain follows RL (4 nH peaked D1 and let RL damp the peak)
+XLPK  PK1  VDD1 ind_q8 L=1n ; 19 ohm at 3 GHz against RL 78: D1 stays mostly resistive in band, so the trimmed gain follows RL (4 nH peaked D1 and let RL damp the peak); 1 nH rather than 0.5 keeps 0.3 dB of package S21 at 4 GHz, ss_hot
 XCC   D1   G2   sky130_fd_pr__cap_mim_m3_1 w=55 l=55 ; ~6 pF interstage coupling, 0.9 of D1's swing reaches G2
 XS2   G2 D2 VB2 VC2 VDD2 VSS2 stage2
 XLD   D2   VDD2 ind_q8 L=1n ; with CD and D2's capacitance, near 4 GHz

@@ -8,7 +8,7 @@
 * models a 1.5 um unit reads 16 % high and swings +-25 % at the res corners
 * against +-14 %; under libs.tech/combined the two models are equal.
 * VRP is MRN's drain, so VRP - VRN = +gm_r RS (VIP - VIN).
-* LPK (0.5 nH, shunt peaking) sits off-core between PK1 and VDD.
+* LPK (1 nH, light shunt peaking) sits off-core between PK1 and VDD.
 
 .subckt stage1 G1 S1 D1 VB1 ITAIL VIP VIN VRP VRN PK1 VDD VSS
 
@@ -19,7 +19,7 @@ XM1   D1  G1  S1  VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=480 nf=96 AD=69.6 AS=
 XRB1  G1  VB1 VSS sky130_fd_pr__res_high_po_1p41 l=20 ; ~4.9 kohm, body-dominated, isolates VB1's decoupling from the input
 
 * load, shunt-peaked by LPK
-XRL1  PK1 D1  VSS sky130_fd_pr__res_high_po_2p85 l=7 ; 12 units in parallel, 78.5 ohm, body-dominated; with LPK at 0.5 nH D1 stays resistive in band, so the trimmed gain follows RL
+XRL1  PK1 D1  VSS sky130_fd_pr__res_high_po_2p85 l=7 ; 12 units in parallel, 78.5 ohm, body-dominated; with LPK at 1 nH D1 stays mostly resistive in band, so the trimmed gain follows RL
 XRL2  PK1 D1  VSS sky130_fd_pr__res_high_po_2p85 l=7
 XRL3  PK1 D1  VSS sky130_fd_pr__res_high_po_2p85 l=7
 XRL4  PK1 D1  VSS sky130_fd_pr__res_high_po_2p85 l=7

@@ -69,7 +69,7 @@ XMPCC  VC2  VQC AC  VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=4 AD=1.16 AS=1.74 P
 * units from the NS mirror, so X follows D1 with VDD, code and corner
 XMB1  X    VB1  VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 AD=1.45 AS=2.9 PD=10.58 PS=21.16 ; 2 x 5 um, M1's finger
 XMNB  Y    NS   VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=112 nf=28 AD=16.24 AS=17.4 PD=120.12 PS=128.7 ; 14 x I_dac, MB1's current
-XRY1  VDD  NY1  VSS sky130_fd_pr__res_high_po_2p85 l=7 ; 4 units of RL's 12, in series: 48 RL exactly, 3.76 kohm against 48 (RL + LPK loss) = 3.83 kohm
+XRY1  VDD  NY1  VSS sky130_fd_pr__res_high_po_2p85 l=7 ; 4 units of RL's 12, in series: 48 RL exactly, 3.76 kohm against 48 (RL + LPK loss) = 3.88 kohm, 14 mV apart at code 12
 XRY2  NY1  NY2  VSS sky130_fd_pr__res_high_po_2p85 l=7
 XRY3  NY2  NY3  VSS sky130_fd_pr__res_high_po_2p85 l=7
 XRY4  NY3  Y    VSS sky130_fd_pr__res_high_po_2p85 l=7

@@ -198,7 +198,7 @@ def test_block_record_must_hold_every_frequency(tmp_path):
 
 def test_top_values_of_the_analog_top():
     top = modelbench.top_values()
-    assert (top["lg"], top["ls"], top["lpk"], top["ld"]) == pytest.approx((2.5e-9, 0.5e-9, 0.5e-9, 1e-9))
+    assert (top["lg"], top["ls"], top["lpk"], top["ld"]) == pytest.approx((2.5e-9, 0.5e-9, 1e-9, 1e-9))
     assert top["cw"]["g1"] == pytest.approx(15e-15)
     assert top["cw"]["g2"] == pytest.approx(8e-15 + 55e-15)
     assert top["mim"] == "w=55 l=55"
