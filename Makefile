@@ -10,7 +10,7 @@ CONFIG   := signoff/pelwideband.toml
 LAYOUTS  := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup rtl layout extracted test sim signoff crossings mismatch sweeps plots clean
+.PHONY: setup rtl layout extracted test sim signoff units crossings mismatch sweeps plots clean
 
 # setup: the Python packages of requirements.txt (about 1 min on a fresh machine)
 setup:
@@ -52,6 +52,12 @@ sim: setup rtl extracted
 # signoff: every check at every corner (about 30 min on 8 cores)
 signoff: rtl extracted
 	signoff run "$(CONFIG)"
+
+# units: each resistor unit of blocks/*.spice, its value at tt and its swing at
+# res/cap high and low under the kit's combined and ngspice model sets, outside
+# CI, table in build/units/table.txt (about 30 s)
+units: setup
+	$(PYTHON) -m pelwideband.units
 
 # crossings: each block's shortest bench at the crossings of the corners, outside
 # CI, reports in build/crossings (about 15 min on 8 cores)

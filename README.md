@@ -231,8 +231,11 @@ make test        # the measurement and logic tests (pytest)
 `signoff run` on each configuration in `signoff/`. `make signoff` runs the
 sign-off of the IP alone; `make crossings` and `make mismatch` run the studies
 of doc/crossings.rst, `make sweeps` the model's calibration against supply and
-temperature (doc/sweeps.rst), and `make plots` the datasheet's plots from the
-sign-off run, all outside CI.
+temperature (doc/sweeps.rst), `make plots` the datasheet's plots from the
+sign-off run, and `make units` prints the value and the res/cap corner swing
+of every resistor unit in `blocks/` under both of the kit's model sets
+(libs.tech/combined, which signoff loads, and libs.tech/ngspice), all outside
+CI.
 
 ## 8. Layout of the repository
 
