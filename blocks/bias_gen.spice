@@ -3,44 +3,27 @@
 * ----------------------------------------------------------------------------
 * Beta multiplier: MN2 = 8 x MN1 with RB under MN2's source, so gm(MN1) RB is
 * fixed and I0 follows the temperature law that holds gm R of M1 and M2.
-* RB is 27 units of RL's res_high_po (w=2.85 l=1.5), so the resistor corner
-* of RL, RD and RS moves I0 the same way. I0 sinks 10 uA at tt into
-* trim_dac's reference diode.
+* RB is 9 units of RL's res_high_po_2p85 l=7 (942 ohm) in series, so the
+* resistor corner of RL, RD and RS moves I0 the same way, and the body rather
+* than the contacts sets its swing under either of the kit's model sets. I0
+* sinks 10 uA at tt into trim_dac's reference diode.
 
 .subckt bias_gen I0 VDD VSS
 
 * core pair, weak to moderate inversion
-XMN1  VN   VN   VSS  VSS sky130_fd_pr__nfet_01v8 L=1 W=10 nf=4 AD=1.45 AS=2.175 PD=11.16 PS=16.74 ; 1 uA/um, 2.5 um fingers: I0(105 C)/I0(-40 C) = 1.41 at ss, as the loop asks
+XMN1  VN   VN   VSS  VSS sky130_fd_pr__nfet_01v8 L=1 W=10 nf=4 AD=1.45 AS=2.175 PD=11.16 PS=16.74 ; 1 uA/um, 2.5 um fingers: I0(105 C)/I0(-40 C) = 1.38 at ss, as the loop asks
 XMN2  NB   VN   NR   VSS sky130_fd_pr__nfet_01v8 L=1 W=80 nf=32 AD=11.6 AS=12.325 PD=89.28 PS=94.86 ; K = 8, dVGS = n VT ln 8 ~ 80 mV
 
-* RB, 27 units of RL's unit in series
-XRB1  NR   NR1  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5 ; ~8.5 kohm in all, 86 mV at 10 uA
-XRB2  NR1  NR2  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB3  NR2  NR3  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB4  NR3  NR4  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB5  NR4  NR5  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB6  NR5  NR6  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB7  NR6  NR7  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB8  NR7  NR8  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB9  NR8  NR9  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB10 NR9  NR10 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB11 NR10 NR11 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB12 NR11 NR12 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB13 NR12 NR13 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB14 NR13 NR14 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB15 NR14 NR15 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB16 NR15 NR16 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB17 NR16 NR17 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB18 NR17 NR18 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB19 NR18 NR19 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB20 NR19 NR20 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB21 NR20 NR21 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB22 NR21 NR22 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB23 NR22 NR23 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB24 NR23 NR24 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB25 NR24 NR25 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB26 NR25 NR26 VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
-XRB27 NR26 VSS  VSS sky130_fd_pr__res_high_po w=2.85 l=1.5
+* RB, 9 units of RL's unit in series
+XRB1  NR   NR1  VSS sky130_fd_pr__res_high_po_2p85 l=7 ; 942 ohm a unit, 8.48 kohm in all, 86 mV at 10 uA
+XRB2  NR1  NR2  VSS sky130_fd_pr__res_high_po_2p85 l=7
+XRB3  NR2  NR3  VSS sky130_fd_pr__res_high_po_2p85 l=7
+XRB4  NR3  NR4  VSS sky130_fd_pr__res_high_po_2p85 l=7
+XRB5  NR4  NR5  VSS sky130_fd_pr__res_high_po_2p85 l=7
+XRB6  NR5  NR6  VSS sky130_fd_pr__res_high_po_2p85 l=7
+XRB7  NR6  NR7  VSS sky130_fd_pr__res_high_po_2p85 l=7
+XRB8  NR7  NR8  VSS sky130_fd_pr__res_high_po_2p85 l=7
+XRB9  NR8  VSS  VSS sky130_fd_pr__res_high_po_2p85 l=7
 
 * wide-swing PMOS cascode mirror; its gate is MN2's drain NB, a diode through the cascode
 XMPA  AA   NB   VDD  VDD sky130_fd_pr__pfet_01v8 L=1 W=40 nf=10 AD=5.8 AS=6.96 PD=45.8 PS=54.96 ; VSG ~1.15 V, 0.17 V of VSD left at ss, -40 C, 1.62 V
