@@ -78,7 +78,7 @@ ports.
    * - VREF
      - in
      - 1.20 V
-     - divider reference, about 23 uA
+     - divider reference, about 22 uA
    * - CODE4..CODE0
      - in
      - CMOS

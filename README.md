@@ -141,7 +141,7 @@ The analog top `pelwideband` has the following ports.
 |---|---|---|---|
 | RFIN | in | AC-coupled | 50-ohm RF input |
 | RFOUT | out | AC-coupled | 50-ohm RF output |
-| VREF | in | 1.20 V | divider reference, 23 uA |
+| VREF | in | 1.20 V | divider reference, 22 uA |
 | CODE4..CODE0 | in | CMOS | bias code from the state machine |
 | SWAP | in | CMOS | swaps both divider steps for the second pass |
 | CMP | out | CMOS | comparator output, 1 when the replica gain is high |
