@@ -141,7 +141,7 @@ The analog top `pelwideband` has the following ports.
 |---|---|---|---|
 | RFIN | in | AC-coupled | 50-ohm RF input |
 | RFOUT | out | AC-coupled | 50-ohm RF output |
-| VREF | in | 1.20 V | divider reference, 23 uA |
+| VREF | in | 1.20 V | divider reference, 22 uA |
 | CODE4..CODE0 | in | CMOS | bias code from the state machine |
 | SWAP | in | CMOS | swaps both divider steps for the second pass |
 | CMP | out | CMOS | comparator output, 1 when the replica gain is high |
@@ -232,8 +232,11 @@ make test        # the measurement and logic tests (pytest)
 `signoff run` on each configuration in `signoff/`. `make signoff` runs the
 sign-off of the IP alone; `make crossings` and `make mismatch` run the studies
 of doc/crossings.rst, `make sweeps` the model's calibration against supply and
-temperature (doc/sweeps.rst), and `make plots` the datasheet's plots from the
-sign-off run, all outside CI.
+temperature (doc/sweeps.rst), `make plots` the datasheet's plots from the
+sign-off run, and `make units` prints the value and the res/cap corner swing
+of every resistor unit in `blocks/` under both of the kit's model sets
+(libs.tech/combined, which signoff loads, and libs.tech/ngspice), all outside
+CI.
 
 ## 8. Layout of the repository
 
