@@ -34,14 +34,14 @@ the schematics, the extracted layout or the model.
     RFIN -CB-LG-+-G1 [stage1: M1 lvt 480 um, replica pair M1/8]  D1 -CC- G2 [stage2: M2/M3 cascode]  D2 -CO- RFOUT
                 S1 -LS- VSSLS    RL (PK1) LPK to VDD1                    RD || LD || CD to VDD2, source on VSS2
     [bias_gen: beta multiplier, RB of RL's unit] -> I0, 10 uA                          (bias and logic: VDDA, VSSA)
-       -> [trim_dac: I = I0 (0.40 + 0.04 code)] -> MB1 (M1/48), MB2/MB3 (M2/58), tail diode (MT/24)
+       -> [trim_dac: I = I0 (0.40 + 0.04 code)] -> MB1 (M1/48, held at D1's copy by a servo), MB2/MB3 (M2/58), tail diode (MT/24)
     VREF 1.2 V -> [ref_divider: 6 + 7 + 6 units, swap quad] -> VIP/VIN -> replica -> VRP/VRN
                                                            -> VKP/VKN ----------------> [comparator] -> CMP
     CLK 10 MHz, RST_N -> [sar_fsm] <- CMP -> CODE[4:0], SWAP, DONE, RAIL;  OVR, OVR_WORD[5:0]
 
 The blocks are hand-written SPICE subcircuits in ``blocks/`` and the state
 machine is ``rtl/sar_fsm.sv``. The inductors LG (2.5 nH), LS (0.5 nH), LPK
-(4 nH) and LD (1 nH) are off-core, modelled with Q = 8 at 3 GHz. LG and LS
+(1 nH) and LD (1 nH) are off-core, modelled with Q = 8 at 3 GHz. LG and LS
 are the whole gate and source inductances to the board: in a package, the
 RFIN bond wire and the down-bonds of VSSLS are part of them (section 7).
 
@@ -175,7 +175,7 @@ results, and DONE rises 26 cycles (2.6 us) after reset release. While OVR is
 high the code and SWAP follow OVR_WORD and DONE is low; when OVR falls the
 search runs again and DONE rises 28 cycles after the fall.
 
-The calibration figures below come from the cal bench of the sign-off run of revision eb710a4 (``signoff run signoff/pelwideband.toml``, extracted leaves): one
+The calibration figures below come from the cal bench of the sign-off run of revision 5bb5503 (``signoff run signoff/pelwideband.toml``, extracted leaves): one
 transient a corner, power-up, search, then an override sweep of all 64 words
 and an OVR exit. The code error is taken against the best code of the 32-code
 sweep; the supply power is measured after calibration.
@@ -195,31 +195,30 @@ sweep; the supply power is measured after calibration.
      - 26
      - 1 LSB (below)
      - 28
-     - 21.7 mW
+     - 26.3 mW
    * - ss_hot
      - 11
      - 26
      - 0
      - 28
-     - 18.4 mW
+     - 23.2 mW
    * - ss_cold
+     - 13
+     - 26
+     - 0
+     - 28
+     - 18.0 mW
+   * - ff_cold
      - 12
      - 26
      - 1 LSB (below)
      - 28
-     - 14.3 mW
-   * - ff_cold
-     - 12
-     - 26
-     - 0
-     - 28
-     - 26.6 mW
+     - 32.1 mW
 
 Under mismatch (20 samples at tt, 5 at ss_cold and ff_cold) the search takes
-26 cycles in every sample and the code stays within 2 LSB of the sweep's best
-(2 LSB in one sample at tt, at most 1 LSB in the others); the codes spread
-from 10 to 16. The comparator's offset sigma over 30 samples is 0.82 mV.
-Every figure of this table is unchanged from the run before the package's top.
+26 cycles in every sample and the code stays within 1 LSB of the sweep's best;
+the codes spread from 10 to 14. The comparator's offset sigma over 30 samples
+is 0.90 mV.
 
 A search that ends with either pass at code 0 or 31 raises rail with done. A
 dead reference gives that: with bias_gen's I0 held off, the transistor IP at
@@ -231,7 +230,8 @@ part that raises it as not calibrated.
 -----------------------------
 
 The table gives each row of the specification with its worst value over the
-four corners and the corner where it falls, from the sign-off run of revision eb710a4 (``signoff run signoff/pelwideband.toml``, extracted leaves). In
+four corners and the corner where it falls, from the sign-off run of revision
+5bb5503 (``signoff run signoff/pelwideband.toml``, extracted leaves). In
 that run stage1, stage2 and trim_dac are their extracted layouts
 (capacitance only, parallel fingers merged as the schematic splits them) and
 bias_gen, ref_divider and the comparator their schematics, so signoff's table
@@ -245,35 +245,35 @@ IP in its package.
 
    * - Row
      - Limit
-     - Sign-off run, eb710a4
+     - Sign-off run, 5bb5503
      - Worst at
    * - S21, 2.0-4.0 GHz, after calibration
      - >= 9 dB
-     - 10.72 dB
+     - 10.68 dB
      - ss_hot
    * - S11, 2.0-4.0 GHz
      - <= -5 dB
-     - -7.35 dB
-     - ff_cold
+     - -6.52 dB
+     - ss_hot
    * - NF, 2.0-4.0 GHz, .noise
      - <= 5.5 dB
-     - 3.75 dB
+     - 4.08 dB
      - ss_hot
    * - Rollett K, 0.1-20 GHz, calibrated code and codes 0, 31
      - > 1
-     - 41.6
+     - 37.9
      - ff_cold
    * - abs(Delta), 0.1-20 GHz
      - < 1
-     - 0.986
-     - ff_cold
-   * - Bias loop phase margin, codes 0, 12, 31
+     - 0.981
+     - ss_hot
+   * - Bias loop phase margin (MB1 servo, MB2 loop), codes 0, 12, 31
      - >= 60 deg
-     - 77.5 deg
-     - ff_cold
+     - 69.1 deg
+     - ss_hot
    * - I0 generator start-up, 1 us and 100 us ramps
      - <= 1 us
-     - 0.005 us
+     - 0.004 us
      - ss_cold
    * - Calibration cycles after reset release
      - <= 40
@@ -282,55 +282,59 @@ IP in its package.
    * - Code error against the 32-code sweep
      - <= 2 LSB
      - 1 LSB
-     - tt, ss_cold
-   * - Cycles and code error under mismatch, 20 samples at tt
+     - tt, ff_cold
+   * - Cycles and code error under mismatch, 20 samples at tt, 5 at ss_cold and ff_cold
      - <= 40, <= 2 LSB
-     - 26, 2 LSB
-     - tt
+     - 26, 1 LSB
+     - tt, ss_cold, ff_cold
    * - Cycles and code error after an OVR exit
      - <= 40, <= 2 LSB
      - 28, 1 LSB
      - all, tt
    * - Comparator offset sigma, 30 samples
      - <= 1.5 mV
-     - 0.82 mV
+     - 0.90 mV
      - tt
    * - Supply power after calibration, all supplies
      - <= 30 mW at tt
-     - 21.7 mW
+     - 26.3 mW
      - tt
    * - Whole IP, one transient: calibration, then 3 GHz gain (whole_tt)
      - >= 9 dB
-     - 14.29 dB
+     - 14.31 dB
      - tt
    * - Whole IP at every corner (whole)
      - >= 9 dB
-     - 12.48 dB
+     - 12.95 dB
      - ss_hot
    * - Code held from one temperature end, S21 at the other (drift_s21)
      - >= 9 dB
-     - 11.05 dB
-     - ss_cold
+     - 11.14 dB
+     - ss_hot
    * - Model S21 at 3 GHz against the transistors (model_s21_3g)
      - <= 0.5 dB
-     - 0.090 dB
-     - tt
+     - 0.042 dB
+     - ss_hot
    * - Model's code against the search's (model_code)
      - <= 1 LSB
      - 0
      - all
+   * - MB1's copy I(M1)/(4 I_tail) at the calibrated code (bias_m1_ratio, project row)
+     - 0.95 to 1.05
+     - 0.960
+     - ff_cold
    * - Trimmed S21 at 3 GHz, spread from tt (goal)
      - <= 1.5 dB
-     - +1.82 dB and -1.81 dB, unmet
+     - +1.41 dB and -1.36 dB, met
      - ff_cold, ss_hot
    * - Input P1dB at 3 GHz (stretch)
      - >= -18 dBm
-     - -19.0 dBm, unmet
+     - -18.4 dBm, unmet
      - tt
    * - S11 (stretch)
      - <= -10 dB
-     - -7.35 dB, unmet
-     - ff_cold
+     - -6.52 dB, unmet
+     - ss_hot
 
 The same run at each corner, extracted leaves, on the die:
 
@@ -346,69 +350,126 @@ The same run at each corner, extracted leaves, on the die:
    * - Calibrated code
      - 11
      - 11
-     - 12
+     - 13
      - 12
    * - S21 least, 2.0-4.0 GHz, dB
-     - 12.70
-     - 10.72
-     - 11.79
-     - 14.58
+     - 12.32
+     - 10.68
+     - 11.88
+     - 13.91
    * - S21 at 2 / 3 / 4 GHz, dB
-     - 13.12 / 14.36 / 12.70
-     - 11.26 / 12.55 / 10.72
-     - 12.50 / 13.67 / 11.79
-     - 14.90 / 16.17 / 14.58
+     - 14.15 / 14.39 / 12.32
+     - 12.70 / 13.02 / 10.68
+     - 14.03 / 14.23 / 11.88
+     - 15.62 / 15.80 / 13.91
    * - S21 at 3 GHz at the reset code 12, dB
-     - 14.66
-     - 12.88
-     - 13.67
-     - 16.17
+     - 14.74
+     - 13.42
+     - 13.87
+     - 15.80
    * - S11 most, 2.0-4.0 GHz, dB
-     - -7.83
-     - -7.67
-     - -8.37
-     - -7.35
+     - -6.81
+     - -6.52
+     - -6.92
+     - -6.95
    * - NF most, 2.0-4.0 GHz, dB
-     - 2.54
-     - 3.75
-     - 2.19
-     - 1.66
+     - 2.90
+     - 4.08
+     - 2.44
+     - 1.97
    * - Rollett K least; abs(Delta) most
-     - 59.5; 0.985
-     - 95.3; 0.985
-     - 88.9; 0.984
-     - 41.6; 0.986
+     - 49.9; 0.981
+     - 66.3; 0.981
+     - 64.2; 0.981
+     - 37.9; 0.980
    * - Whole IP, 3 GHz gain, dB
-     - 14.29
-     - 12.48
-     - 13.60
-     - 16.11
+     - 14.31
+     - 12.95
+     - 14.16
+     - 15.73
    * - Supply power, mW
-     - 21.7
-     - 18.4
-     - 14.3
-     - 26.6
-   * - I0, uA; I0(105 C)/I0(-40 C)
-     - 10.14; 1.383
-     - 10.11; 1.406
-     - 7.19; 1.406
-     - 10.55; 1.368
-   * - I(M1)/(4 I_tail) at the calibrated code (budget 1 +- 0.05)
-     - 1.12
-     - 1.02
-     - 1.19
-     - 1.16
+     - 26.3
+     - 23.2
+     - 18.0
+     - 32.1
+   * - I(M1)/(4 I_tail) at the calibrated code (row 0.95 to 1.05)
+     - 0.979
+     - 1.003
+     - 1.025
+     - 0.960
+   * - Servo phase margin, least of codes 0, 12, 31, deg
+     - 90.7
+     - 69.1
+     - 87.0
+     - 92.7
 
-The gain is flat over the band: S21 at 2 GHz less S21 at 4 GHz is 0.42 dB at
-tt and at most 0.71 dB. Input P1dB at 3 GHz is -19.0 dBm at tt (p1db bench,
-stepped tones); the stretch row asks -18 dBm. The margins of the band rows on
-the die are 1.72 dB of S21 (ss_hot) and 2.35 dB of S11 (ff_cold). The
-substrate capacitance of the MIM plates of CB, CC and CO, estimated in the
-top from the SKY130 Magic technology file (section "extract", style ngspice:
-metal3 and metal4 area and perimeter capacitance to substrate) as Magic
-extracts a 2 x 2 array of 27.5 um units (55 fF under each bottom plate, 7 fF
-under each top plate), takes 0.30 to 0.37 dB off S21 at 4 GHz against the
-sign-off run of revision ed6b292. The plots below are of the run of eb710a4.
+S21 falls across the band by 1.71 to 2.15 dB from 2 to 4 GHz (1.83 dB at
+tt): LPK is 1 nH, so that D1's load follows RL and the trimmed gain holds
+over the resistor corner, and the band's top is left to LD and CD. Input P1dB
+at 3 GHz is -18.4 dBm at tt (p1db bench, stepped tones); the stretch row asks
+-18 dBm. The margins of the band rows on the die are 1.68 dB of S21 and
+1.48 dB of S11 (both ss_hot). The substrate capacitance of the MIM plates of
+CB, CC and CO is estimated in the top from the SKY130 Magic technology file
+(section "extract", style ngspice: metal3 and metal4 area and perimeter
+capacitance to substrate) as Magic extracts a 2 x 2 array of 27.5 um units
+(55 fF under each bottom plate, 7 fF under each top plate). The plots below
+are of the run of 5bb5503.
+
+The trimmed gain's terms at the code where the loop settles, found between
+codes from the replica residual (``make spread``, benches/spread.sp, on
+revision 5bb5503, extracted leaves), against tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Corner
+     - Settled code
+     - S21 at 3 GHz
+     - Input match
+     - Stage 1
+     - Stage 2
+   * - tt
+     - 11.73
+     - 14.65 dB
+     - -
+     - -
+     - -
+   * - hh (tt, 1.8 V, 27 C, res/cap high)
+     - 10.91
+     - -0.68 dB
+     - +0.23 dB
+     - -0.56 dB
+     - -0.50 dB
+   * - ll (tt, 1.8 V, 27 C, res/cap low)
+     - 13.04
+     - +0.77 dB
+     - -0.21 dB
+     - +0.57 dB
+     - +0.62 dB
+   * - ss_hot
+     - 11.43
+     - -1.45 dB
+     - +0.33 dB
+     - -1.01 dB
+     - -1.03 dB
+   * - ss_cold
+     - 13.32
+     - -0.31 dB
+     - +0.12 dB
+     - -0.50 dB
+     - -0.22 dB
+   * - ff_cold
+     - 12.61
+     - +1.34 dB
+     - -0.27 dB
+     - +0.89 dB
+     - +1.08 dB
+
+CC and CO add -0.23 to +0.19 dB together. Every current 10 % higher at tt
+(the code moved by I = I0 (0.40 + 0.04 code), resistors held) adds 0.77 dB,
+0.57 dB of it in stage 2. The spread at the settled codes is 1.45 dB; the
+search's codes, 0.3 to 0.7 code below them, give 1.41 dB in the sign-off run.
 
 .. image:: plot_sparams.png
 
@@ -441,7 +502,7 @@ through the package, then runs .sp from 0.1 to 20 GHz at the calibrated code
 and codes 0 and 31, .noise over the band, and an AC impedance of each supply
 domain on the die; the kick bench drives a 1 mA, 100 ps pulse into each die
 ground group, with RFIN shorted and open, at code 31. The table gives their
-figures from the sign-off run of revision eb710a4 (``signoff run signoff/pelwideband.toml``, extracted leaves).
+figures from the sign-off run of revision 5bb5503 (``signoff run signoff/pelwideband.toml``, extracted leaves).
 
 .. list-table::
    :header-rows: 1
@@ -457,65 +518,66 @@ figures from the sign-off run of revision eb710a4 (``signoff run signoff/pelwide
      - -
      - 11
      - 11
-     - 12
+     - 13
      - 12
    * - Rollett K least, codes cal, 0, 31 (package_k)
      - >= 1.2
+     - 1.85
+     - 1.86
+     - 1.85
      - 1.82
-     - 1.83
-     - 1.84
-     - 1.77
    * - abs(Delta) most (package_delta)
      - < 1
-     - 0.983
-     - 0.981
-     - 0.981
-     - 0.984
+     - 0.978
+     - 0.978
+     - 0.977
+     - 0.978
    * - S21 least, 2.0-4.0 GHz, dB (package_s21)
      - >= 9
-     - 11.69
+     - 11.28
      - 9.55
-     - 10.72
-     - 13.65
-   * - S21 at 3 GHz, dB
+     - 10.76
+     - 12.91
+   * - S21 at 3 GHz, dB (package_s21_3g, printed; spread 1.52 dB)
      - -
-     - 12.99
-     - 11.09
-     - 12.22
-     - 14.88
+     - 13.39
+     - 11.90
+     - 13.10
+     - 14.90
    * - S11 most, 2.0-4.0 GHz, dB (package_s11)
      - <= -5
-     - -7.13
-     - -7.07
-     - -7.66
-     - -6.64
+     - -6.54
+     - -6.28
+     - -6.68
+     - -6.67
    * - NF most, 2.0-4.0 GHz, dB (package_nf)
      - <= 5.5
-     - 2.55
-     - 3.83
-     - 2.21
-     - 1.64
+     - 2.91
+     - 4.13
+     - 2.46
+     - 1.95
    * - Supply resonance Q, VDD1 / VDD2 / VDDA (package_supply_q: most)
      - <= 2
-     - 0.79 / 1.19 / 0.37
-     - 0.21 / 0.96 / 0.38
-     - 0.61 / 1.09 / 0.36
-     - 1.09 / 1.39 / 0.61
+     - 0.79 / 1.16 / 0.39
+     - 0.29 / 0.94 / 0.40
+     - 0.61 / 1.06 / 0.38
+     - 1.11 / 1.33 / 0.65
    * - Ring at RFOUT 50 ns after a ground kick, % of its peak (kick_ring)
      - <= 1
-     - 3e-5
-     - 2e-5
-     - 2e-5
-     - 3e-5
+     - 4e-5
+     - 2.5e-4
+     - 4e-5
+     - 4e-5
 
-At tt, K at the calibrated code is 2.15 with bond wires of 0.5 nH and 1.97
-with 1.5 nH (printed, not rows). The package costs 0.9 to 1.2 dB of S21 at
-4 GHz against the die; in hand runs at ss_hot with one part of the package
-made ideal at a time, the supply impedance (0.3 dB), the output's bond wire
-and pad (0.2 dB) and the pads (0.1 dB) were the largest parts. The margin of package_s21 is 0.55 dB
-(ss_hot) and of package_s11 1.64 dB (ff_cold). The Q of a supply resonance is
-taken from the half-power width of each peak of the impedance that the domain
-sees between its supply and ground pads on the die.
+At tt, K at the calibrated code is 2.23 with bond wires of 0.5 nH and 2.05
+with 1.5 nH (printed, not rows). The package costs 1.0 to 1.1 dB of S21 at
+4 GHz against the die; in hand runs at ss_hot on revision eb710a4 with one
+part of the package made ideal at a time, the supply impedance (0.3 dB), the
+output's bond wire and pad (0.2 dB) and the pads (0.1 dB) were the largest
+parts. The margin of package_s21 is 0.55 dB (ss_hot) and of package_s11
+1.28 dB (ss_hot). The Q of a supply resonance is taken from the half-power
+width of each peak of the impedance that the domain sees between its supply
+and ground pads on the die.
 
 8. The model
 ------------
@@ -530,7 +592,7 @@ each process against bias current, temperature (-40 to 105 C) and supply
 (1.62 to 1.98 V) from the block runs of ``benches/model_grid.sp`` (32
 operating points, four codes). The model finds the calibrated code itself.
 
-The table compares the model with the transistors in the sign-off run of revision eb710a4 (``signoff run signoff/pelwideband.toml``, extracted leaves): the model bench
+The table compares the model with the transistors in the sign-off run of revision 5bb5503 (``signoff run signoff/pelwideband.toml``, extracted leaves): the model bench
 fits the model at the corner's process, takes the code that the transistors'
 search found, and compares S21, S11 and NF at 3 GHz there with an .sp and a
 .noise of the transistor IP at that code; it also prints the code that the
@@ -548,38 +610,39 @@ the search run again at 105 C.
      - NF at 3 GHz, transistors / model, dB
    * - tt
      - 11 / 11
-     - 14.36 / 14.27
-     - -29.3 / -24.2
-     - 2.12 / 1.97
+     - 14.39 / 14.37
+     - -15.2 / -16.4
+     - 2.38 / 2.25
    * - ss_hot
      - 11 / 11
-     - 12.55 / 12.52
-     - -27.6 / -36.1
-     - 3.11 / 2.92
+     - 13.02 / 13.06
+     - -13.6 / -14.7
+     - 3.32 / 3.15
    * - ss_cold
-     - 12 / 12
-     - 13.67 / 13.62
-     - -33.7 / -28.3
-     - 1.77 / 1.63
+     - 13 / 13
+     - 14.23 / 14.24
+     - -14.2 / -15.3
+     - 1.95 / 1.82
    * - ff_cold
      - 12 / 12
-     - 16.17 / 16.11
-     - -19.6 / -17.7
-     - 1.41 / 1.27
+     - 15.80 / 15.81
+     - -17.0 / -18.6
+     - 1.64 / 1.51
    * - tt, 105 C (off the corners)
      - 11 / 11
-     - 13.92 / 13.85
+     - 14.09 / 14.09
      - -
      - -
 
-The S21 error is at most 0.090 dB (tt; row model_s21_3g, limit 0.5 dB,
-target 0.25 dB) and 0.070 dB at tt, 105 C. It was 0.025 dB before this
-revision: the model does not yet hold the substrate capacitance of the MIM
-plates on RFIN and RFOUT, and it reads the plates on D1, G2 and D2 as wire
-loads. The model's noise figure reads 0.13 to 0.19 dB low: it leaves out the
-induced gate noise, RB1, the cascode device and LD's loss. The fitted
-channel-noise factor of M1 is 1.46 (ff_cold) to 1.91 (ss_hot). The largest
-fit residual of any block figure is 1.0 %.
+The S21 error is at most 0.042 dB (ss_hot; row model_s21_3g, limit 0.5 dB,
+target 0.25 dB) and 0.002 dB at tt, 105 C. The model does not hold the
+substrate capacitance of the MIM plates on RFIN and RFOUT, and it reads the
+plates on D1, G2 and D2 as wire loads. The model's noise figure reads 0.12 to
+0.16 dB low: it leaves out the induced gate noise, RB1, the cascode device and
+LD's loss. The fitted channel-noise factor of M1 is 1.46 (ff_cold) to 1.90
+(ss_hot). The largest fit residual of any block figure is 0.8 %. The model's
+fit and its figures are at the corner's own res/cap; its resistor corner is
+listed in ``signoff/pending``.
 
 ``make sweeps`` fits the model at each process (tt, ss with high resistors, ff
 with low, sf, fs) and runs calibration against supply and temperature on it;
@@ -587,7 +650,7 @@ the generated table is doc/sweeps.rst (from ``doc/sweeps.csv``).
 
 On the model (``make sweeps`` on revision ed6b292, fitted on the extracted
 leaves of that revision, whose top had no MIM plates and one ground; the
-sweeps were not run again on this revision), the calibrated code over 1.62-1.98 V and -40 to 105 C stays within 9
+sweeps were not run again on revision 5bb5503), the calibrated code over 1.62-1.98 V and -40 to 105 C stays within 9
 to 16 at every process, well inside the 3-28 that leaves room for offsets. S21
 at 3 GHz after calibration is at least 12.86 dB (ss, 1.62 V, 105 C) and at
 most 16.40 dB (ff, -40 C), and NF at 3 GHz at most 2.87 dB; no point misses a
@@ -628,7 +691,7 @@ limit or sits on a rail.
 --------
 
 The state machine ``rtl/sar_fsm.sv`` is checked by three benches of the
-sign-off, none of which an analog corner bears on; the figures are from the sign-off run of revision eb710a4 (``signoff run signoff/pelwideband.toml``, extracted leaves).
+sign-off, none of which an analog corner bears on; the figures are from the sign-off run of revision 5bb5503 (``signoff run signoff/pelwideband.toml``, extracted leaves).
 
 .. list-table::
    :header-rows: 1
@@ -660,33 +723,23 @@ rail flag's revision, ``signoff sim signoff/pelwideband.toml fsm_flow``).
 10. Rows not met
 ----------------
 
-Every locked row and every row of the package is met. The verdict of the
-sign-off run is SIGNOFF OPEN, on the one goal below; what is not met or not
-built stands in ``signoff/pending``, which CI prints:
+Every locked row, every row of the package and the goal on the trimmed
+spread are met in the sign-off run of revision 5bb5503. What is not met or
+not built stands in ``signoff/pending``, which CI prints:
 
-- Goal s21_3g_trim_spread_db: trimmed S21 at 3 GHz is 16.17 dB at ff_cold
-  (+1.82 dB) and 12.55 dB at ss_hot (-1.81 dB) against 14.36 dB at tt, against
-  1.5 dB, unmet after three recorded attempts (notes/gain-spread.md). The
-  resistor and capacitor corner and 105 C take most of it, and the binding
-  S21 row keeps 1.72 dB of margin.
-- stage2 alone at the crossing ss, 1.62 V, 105 C, res/cap low: 3.30 dB against
-  its own row of 3.8 dB (doc/crossings.rst, revision 7ce52d5); the IP's rows
-  held there.
 - Two findings of the logic bench in rtl/sar_fsm.sv, not mended: rst_n is
   released into the flops without a release synchroniser, and ovr_word is
   registered without one (the host sets the word before raising OVR).
-- Findings of the design review of the drawn revision taken in later work:
-  the schematics' generic res_high_po against the width model that the layout
-  extracts to, the bias copy error of MB1, stage 1's metal1 on M1's stripes,
-  and the model's want of a resistor corner (doc/design_review.rst, W2, W3,
-  W4, W6); MF in trim_dac drawn as two fingers where its schematic has one.
+- The model's want of a resistor and capacitor corner (doc/design_review.rst,
+  W4), taken with the remaining leaves.
 - bias_gen, ref_divider, the comparator and the top are not drawn yet
   (section 11).
 
-The stretch rows, which gate nothing, are printed by every sign-off run:
-input P1dB at 3 GHz is -19.0 dBm against -18 dBm, and S11 -7.35 dB against
--10 dB. Outside the rows: I(M1)/(4 I_tail) at the calibrated code is 1.02 to
-1.19 against its budget of 1 +- 0.05 (notes/mb1-cascode-headroom.md).
+The trimmed spread is met at 1.41 dB (ff_cold +1.41 dB, ss_hot -1.36 dB)
+against 1.5 dB, with about a third of a code step of margin: a search one code
+lower at ss_hot reads 1.7 dB (notes/gain-spread.md). The stretch rows, which
+gate nothing, are printed by every sign-off run: input P1dB at 3 GHz is
+-18.4 dBm against -18 dBm, and S11 -6.52 dB against -10 dB.
 
 11. Layout and area
 -------------------
@@ -707,7 +760,7 @@ carry estimates.
 
    * - Leaf
      - Area
-     - Own row, extracted, over tt, ss_hot, ff_cold (``signoff run signoff/LEAF.toml``, revision 91fbc37 for stage1 and stage2, eb710a4 for trim_dac)
+     - Own row, extracted, over tt, ss_hot, ff_cold (``signoff run signoff/LEAF.toml``, revision 91fbc37 for stage1 and stage2, 62e9530 for trim_dac)
    * - stage1
      - 2769 um2
      - gm_r RS 2.64 to 2.79, within 2.0-4.0
@@ -715,14 +768,15 @@ carry estimates.
      - 5319 um2
      - S21 at 3 GHz 7.15 to 8.46 dB, at least 3.8 dB
    * - trim_dac
-     - 19321 um2
-     - INL 0.09 to 0.44, at most 0.5 LSB
+     - 23916 um2
+     - INL 0.09 to 0.42, at most 0.5 LSB
 
-The drawn core is 0.027 mm2 without the inductors, the top's MIMs and its
+The drawn core is 0.032 mm2 without the inductors, the top's MIMs and its
 decoupling (8400 um2 of MOS gate). Each leaf is DRC-clean in KLayout's and
 Magic's rules and matches its schematic in Netgen (signoff/LEAF.toml). In
 trim_dac, each bit's current step against bit 0's is 1.998, 3.984, 7.918 and
-15.64 at ss_hot (dac_inl, the same run), within 2.2 % of 2, 4, 8 and 16 at
+15.64 at ss_hot (dac_inl in trim_dac's sign-off run of revision eb710a4; the
+DAC's units are unchanged since), within 2.2 % of 2, 4, 8 and 16 at
 its three corners. The picture is rendered from the GDS of ``make layout``
 at one scale by ``doc/plots.py``; doc/layout_stage1.png, layout_stage2.png
 and layout_trim_dac.png show each leaf alone.

@@ -42,25 +42,26 @@ not drawn yet and are simulated from their schematics.
 
 ## 2. Results
 
-The figures below come from the sign-off run of revision eb710a4 (`signoff
-run signoff/pelwideband.toml`, made by `.ci/run` on a clean clone, which
-writes its tables to `build/signoff/pelwideband/spec/table.md` and
-`values.csv`); the datasheet, doc/datasheet.rst, gives them in full. In that
-run stage1, stage2 and trim_dac are their extracted layouts (capacitance only,
-parallel fingers merged as the schematic splits them by `make extracted`),
-and bias_gen, ref_divider and the comparator their schematics, since they are
-not drawn yet; signoff's table therefore marks every row of the IP "measured
-on the schematic", which here means that the bench's netlist holds at least
-one leaf that is not drawn. The commits after eb710a4 change no circuit:
-they halve the kick bench's time step, check the names in the power-up
-record, and bring the documents up to that run. `.ci/run` on a clean clone of
-d0bb8c8, with an empty HOME, passed in 26 min on 8 cores with the same
-figures (the kick rings moved by less than 1e-6 %).
+The figures below come from the sign-off run of revision 5bb5503 (`make
+signoff`, that is `signoff run signoff/pelwideband.toml`, which writes its
+tables to `build/signoff/pelwideband/spec/table.md` and `values.csv`); the
+datasheet, doc/datasheet.rst, gives them in full. In that run stage1, stage2
+and trim_dac are their extracted layouts (capacitance only, parallel fingers
+merged as the schematic splits them by `make extracted`), and bias_gen,
+ref_divider and the comparator their schematics, since they are not drawn
+yet; signoff's table therefore marks every row of the IP "measured on the
+schematic", which here means that the bench's netlist holds at least one leaf
+that is not drawn.
 
-The verdict of that run is SIGNOFF OPEN: every row is met except the goal on
-the trimmed spread (s21_3g_trim_spread_db), which stands in `signoff/pending`
-with its reason; the four planted faults are caught, and stage1, stage2 and
-trim_dac each reach SIGNOFF PASS in their own configurations.
+In that run every row of the specification and every row of the project is
+met, and so is the goal on the trimmed spread (1.41 dB against 1.5 dB); the
+four planted faults are caught. Its verdict read SIGNOFF FAIL for one reason
+alone: the goal still stood in `signoff/pending`, and signoff fails a pending
+row under which nothing fails. The next commit removed that row and changes
+no circuit. stage1, stage2 and trim_dac each reach SIGNOFF PASS in their own
+configurations. What is not built yet (three leaves undrawn, the assembled
+top, the model's resistor corner) is listed in `signoff/pending`, outside
+signoff's rows.
 
 The table gives the worst value over the corners tt (1.8 V, 27 C), ss_hot
 (1.62 V, 105 C, res/cap high), ss_cold (1.62 V, -40 C, res/cap high) and
@@ -68,63 +69,69 @@ ff_cold (1.98 V, -40 C, res/cap low), with the corner where it falls. The die
 rows hold every supply pin on the bench's supply and every ground on its
 ground; the package rows put the IP in the package of section 3.
 
-| Row | Limit | Sign-off run, eb710a4 | At |
+| Row | Limit | Sign-off run, 5bb5503 | At |
 |---|---|---|---|
-| S21, 2.0-4.0 GHz, after calibration | >= 9 dB | 10.72 dB | ss_hot |
-| S11, 2.0-4.0 GHz | <= -5 dB | -7.35 dB | ff_cold |
-| NF, 2.0-4.0 GHz, .noise | <= 5.5 dB | 3.75 dB | ss_hot |
-| Rollett K, 0.1-20 GHz, codes cal/0/31 | > 1 | 41.6 | ff_cold |
-| abs(Delta), 0.1-20 GHz | < 1 | 0.986 | ff_cold |
-| Bias loop phase margin, codes 0/12/31 | >= 60 deg | 77.5 deg | ff_cold |
-| I0 generator start-up, 1 us and 100 us ramps | <= 1 us | 0.005 us | ss_cold |
+| S21, 2.0-4.0 GHz, after calibration | >= 9 dB | 10.68 dB | ss_hot |
+| S11, 2.0-4.0 GHz | <= -5 dB | -6.52 dB | ss_hot |
+| NF, 2.0-4.0 GHz, .noise | <= 5.5 dB | 4.08 dB | ss_hot |
+| Rollett K, 0.1-20 GHz, codes cal/0/31 | > 1 | 37.9 | ff_cold |
+| abs(Delta), 0.1-20 GHz | < 1 | 0.981 | ss_hot |
+| Bias loop phase margin (MB1 servo and MB2 loop), codes 0/12/31 | >= 60 deg | 69.1 deg | ss_hot |
+| I0 generator start-up, 1 us and 100 us ramps | <= 1 us | 0.004 us | ss_cold |
 | Calibration cycles after reset release | <= 40 | 26 | all |
-| Code error against the 32-code sweep | <= 2 LSB | 1 LSB | tt, ss_cold |
-| Code error under mismatch, 20 samples at tt | <= 2 LSB | 2 LSB | tt |
+| Code error against the 32-code sweep | <= 2 LSB | 1 LSB | tt, ff_cold |
+| Code error under mismatch, 20 samples at tt, 5 at ss_cold and ff_cold | <= 2 LSB | 1 LSB | tt, ss_cold, ff_cold |
 | Cycles and code error after an OVR exit | <= 40, <= 2 LSB | 28, 1 LSB | all, tt |
-| Comparator offset sigma, 30 samples | <= 1.5 mV | 0.82 mV | tt |
-| Supply power after calibration, all supplies | <= 30 mW at tt | 21.7 mW | tt |
-| Whole IP: calibration then 3 GHz gain (whole_tt) | >= 9 dB | 14.29 dB | tt |
-| Whole IP at every corner (whole) | >= 9 dB | 12.48 dB | ss_hot |
-| Code held from one temperature end, S21 at the other (drift_s21) | >= 9 dB | 11.05 dB | ss_cold |
-| Trimmed S21 at 3 GHz, spread from tt (goal) | <= 1.5 dB | +1.82 dB (ff_cold) and -1.81 dB (ss_hot), unmet | ff_cold, ss_hot |
-| Untrimmed S21 at 3 GHz, spread (printed) | - | 1.79 dB | ss_hot |
-| Input P1dB at 3 GHz (stretch) | >= -18 dBm | -19.0 dBm, unmet | tt |
-| S11 stretch | <= -10 dB | -7.35 dB, unmet | ff_cold |
-| Model S21 at 3 GHz against the transistors (model_s21_3g) | <= 0.5 dB | 0.090 dB | tt |
+| Comparator offset sigma, 30 samples | <= 1.5 mV | 0.90 mV | tt |
+| Supply power after calibration, all supplies | <= 30 mW at tt | 26.3 mW | tt |
+| Whole IP: calibration then 3 GHz gain (whole_tt) | >= 9 dB | 14.31 dB | tt |
+| Whole IP at every corner (whole) | >= 9 dB | 12.95 dB | ss_hot |
+| Code held from one temperature end, S21 at the other (drift_s21) | >= 9 dB | 11.14 dB | ss_hot |
+| Trimmed S21 at 3 GHz, spread from tt (goal) | <= 1.5 dB | +1.41 dB (ff_cold) and -1.36 dB (ss_hot), met | ff_cold, ss_hot |
+| Untrimmed S21 at 3 GHz, spread (printed) | - | 1.33 dB | ss_hot |
+| Input P1dB at 3 GHz (stretch) | >= -18 dBm | -18.4 dBm, unmet | tt |
+| S11 stretch | <= -10 dB | -6.52 dB, unmet | ss_hot |
+| Model S21 at 3 GHz against the transistors (model_s21_3g) | <= 0.5 dB | 0.042 dB | ss_hot |
 | Model's code against the search's (model_code) | <= 1 LSB | 0 | all |
-| In the package: Rollett K, 0.1-20 GHz, codes cal/0/31 (package_k) | >= 1.2 | 1.77 | ff_cold |
-| In the package: abs(Delta) (package_delta) | < 1 | 0.984 | ff_cold |
+| MB1's copy, I(M1) / (4 I_tail) at the calibrated code (bias_m1_ratio) | 0.95 to 1.05 | 0.960 | ff_cold |
+| In the package: Rollett K, 0.1-20 GHz, codes cal/0/31 (package_k) | >= 1.2 | 1.82 | ff_cold |
+| In the package: abs(Delta) (package_delta) | < 1 | 0.978 | tt |
 | In the package: S21, 2.0-4.0 GHz (package_s21) | >= 9 dB | 9.55 dB | ss_hot |
-| In the package: S11, 2.0-4.0 GHz (package_s11) | <= -5 dB | -6.64 dB | ff_cold |
-| In the package: NF, 2.0-4.0 GHz (package_nf) | <= 5.5 dB | 3.83 dB | ss_hot |
-| In the package: largest Q of a supply resonance, 0.1-20 GHz (package_supply_q) | <= 2 | 1.39 | ff_cold |
-| In the package: ring 50 ns after a ground kick, of its peak (kick_ring) | <= 1 % | 3e-5 % | ff_cold |
+| In the package: S11, 2.0-4.0 GHz (package_s11) | <= -5 dB | -6.28 dB | ss_hot |
+| In the package: NF, 2.0-4.0 GHz (package_nf) | <= 5.5 dB | 4.13 dB | ss_hot |
+| In the package: largest Q of a supply resonance, 0.1-20 GHz (package_supply_q) | <= 2 | 1.33 | ff_cold |
+| In the package: ring 50 ns after a ground kick, of its peak (kick_ring) | <= 1 % | 2.5e-4 % | ss_hot |
 | SAR FSM bench: failed checks of 257 (fsm_bench) | 0 | 0 | - |
 | SAR FSM reset test: unknown outputs (fsm_reset) | 0 | 0 | - |
 | SAR FSM after the stock OpenROAD flow: setup / hold slack, slow and fast, 5 % derate | >= 0 ns | 77.35 / 0.157 ns | - |
 | SAR FSM after the flow: routing violations (fsm_route) | 0 | 0 | - |
 
-In that run the calibrated codes are 11 at tt and ss_hot and 12 at ss_cold
-and ff_cold, the same in the package, and S21 at 3 GHz after calibration is
-14.36, 12.55, 13.67 and 16.17 dB on the die. The gain is flat over the band
-on the die: S21 at 2 GHz less S21 at 4 GHz is 0.42 dB at tt and at most
-0.71 dB at the corners. The supply power is 14.3 to 26.6 mW over the corners.
-The margins of the band rows are 1.72 dB of S21 and 2.35 dB of S11 on the
-die, and 0.55 dB of S21 and 1.64 dB of S11 in the package. The bottom plates
-of CB, CC and CO, new in this revision, take 0.30 to 0.37 dB off the die's
-S21 at 4 GHz and widen the trimmed spread from 1.78 to 1.82 dB.
+In that run the calibrated codes are 11 at tt and ss_hot, 13 at ss_cold and
+12 at ff_cold, the same in the package, and S21 at 3 GHz after calibration is
+14.39, 13.02, 14.23 and 15.80 dB on the die; in the package it is 13.39, 11.90,
+13.10 and 14.90 dB, a spread of 1.52 dB (printed, not a row). S21 falls
+across the band, by 1.83 dB from 2 to 4 GHz at tt and 1.71 to 2.15 dB at the
+corners, since LPK is now small (1 nH) so that D1's load follows RL. The supply
+power is 18.0 to 32.1 mW over the corners (26.3 mW at tt). The margins of the
+band rows are 1.68 dB of S21 and 1.48 dB of S11 on the die, and 0.55 dB of S21
+and 1.28 dB of S11 in the package. MB1's servo holds I(M1) / (4 I_tail) at
+0.96 to 1.03 (1.02 to 1.19 before it). `make spread` (benches/spread.sp on
+the same revision) splits the trimmed gain into its path terms at the code
+where the loop settles, found between codes: the resistor and capacitor
+corner moves it -0.68 dB (hh) and +0.77 dB (ll), every current +10 % moves it
++0.77 dB, and at the codes between codes the spread is 1.45 dB.
 
 Under mismatch (10 samples at tt, extracted, `make mismatch` on revision
 7ce52d5, before the package's top) the trimmed S21 at 3 GHz spread from 14.15
 to 15.36 dB. At the crossings of the corners (`make crossings`, same
 revision) every block worked and the IP's rows held; the figures are in
-doc/crossings.rst. Neither study has been run on this revision's top.
+doc/crossings.rst. Neither study has been run on this revision.
 
 The model, `pelwideband/model.py`, holds the amplifier's equations and is
 fitted at each process from the block runs of `benches/model_grid.sp`; it
-finds the calibrated code itself and gives S21 at 3 GHz within 0.09 dB of the
-transistors at the four corners and at tt, 105 C (0.025 dB before this
-revision; the model does not hold the new MIM plates on RFIN and RFOUT). On
+finds the calibrated code itself and gives S21 at 3 GHz within 0.042 dB of the
+transistors at the four corners in the sign-off run of 5bb5503 (the model does
+not hold the MIM plates on RFIN and RFOUT). On
 the model (`make
 sweeps` on revision ed6b292, doc/sweeps.rst), calibration over 1.62-1.98 V
 and -40 to 105 C at the tt, ss, ff, sf and fs processes landed on codes 9 to
@@ -176,10 +183,11 @@ reset release. The reset code is 12. When OVR falls after an override, the
 search runs again and DONE rises 28 cycles after the fall.
 
 The DAC's reference I0 comes from bias_gen, whose current holds gm RB of its
-own device constant with RB of the same res_high_po unit as RL. I0 rises 1.41
-times from -40 C to 105 C at ss, where the loop asks for 1.34 (one code step),
-so a code found at one temperature end holds S21 at 3 GHz within 0.3 dB at the
-other. The search floors rather than rounds: its code is up to 1 LSB below
+own device constant with RB of the same res_high_po unit as RL. In the
+sign-off run of 5bb5503, I0 rises 1.38 times from -40 C to 105 C at ss, where
+the loop asks for 1.26; the code found at one temperature end, held at the
+other, gives S21 at 3 GHz of 13.78 dB (cold code, hot) and 13.47 dB (hot code,
+cold) against 13.02 and 14.23 dB trimmed at those ends. The search floors rather than rounds: its code is up to 1 LSB below
 the sweep's best, which the 2-LSB row allows.
 
 ## 5. Layout
@@ -197,7 +205,7 @@ LVS match and one row on the leaf alone, simulated on its extracted netlist.
 | stage2 | M2 and M3 as one cascode array with dummies and a guard ring; RD in one array; CD, CC2 and RB2 beside; the whole cell under the substrate marker, so that VSS2 stays its own net in the top | 5319 um2 | S21 at 3 GHz 7.15 to 8.46 dB, at least 3.8 dB |
 | trim_dac | DAC units in one common-centroid array; bank with the servo's folds, mirrors, MB1 and the servo's pair together; the string in one array; MIMs at the edge | 23916 um2 | INL 0.09 to 0.42 LSB, at most 0.5 LSB |
 
-The drawn core is 0.027 mm2 without the inductors, the top's MIMs and the
+The drawn core is 0.032 mm2 without the inductors, the top's MIMs and the
 decoupling (8400 um2 of MOS gate, not drawn yet). The figures of
 the table are from the leaves' sign-off runs, of revision 91fbc37 for stage1
 and stage2 and of the revision that adds the MB1 servo for trim_dac. The
@@ -235,8 +243,9 @@ of doc/crossings.rst, `make sweeps` the model's calibration against supply and
 temperature (doc/sweeps.rst), `make plots` the datasheet's plots from the
 sign-off run, and `make units` prints the value and the res/cap corner swing
 of every resistor unit in `blocks/` under both of the kit's model sets
-(libs.tech/combined, which signoff loads, and libs.tech/ngspice), all outside
-CI.
+(libs.tech/combined, which signoff loads, and libs.tech/ngspice), and `make
+spread` the trimmed gain's terms at the code where the loop settles, all
+outside CI.
 
 ## 8. Layout of the repository
 
