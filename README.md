@@ -63,6 +63,11 @@ configurations. What is not built yet (three leaves undrawn, the assembled
 top, the model's resistor corner) is listed in `signoff/pending`, outside
 signoff's rows.
 
+`.ci/run` on a clean clone of b75df6d, with an empty HOME, passed in 20 min on
+8 cores: 329 tests, SIGNOFF PASS for pelwideband with the same figures (the
+trimmed spread 1.41 dB), the four faults caught, and SIGNOFF PASS for stage1,
+stage2 and trim_dac.
+
 The table gives the worst value over the corners tt (1.8 V, 27 C), ss_hot
 (1.62 V, 105 C, res/cap high), ss_cold (1.62 V, -40 C, res/cap high) and
 ff_cold (1.98 V, -40 C, res/cap low), with the corner where it falls. The die
