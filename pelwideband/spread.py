@@ -19,7 +19,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import bench, waves
+from . import bench, spice, waves
 from .meas import MeasurementError
 
 CODES = range(32)
@@ -85,7 +85,7 @@ def figures_of(values):
 def run(context):
     """The bench at the run's corner: spread.sp over the 32 codes, figures also kept as spread.json."""
     log = bench.run_deck(context, "spread", "spread", [bench.fixed_numbers(context, 0)])
-    figures = figures_of(bench.spice.values(log))
+    figures = figures_of(spice.values(log))
     (context.folder / "spread.json").write_text(json.dumps(figures, indent=1) + "\n")
     return figures
 
@@ -111,12 +111,12 @@ def summary(runs):
     lines = [f"trimmed S21 at 3 GHz, settled codes found continuously (run folder {runs})",
              f"tt: code {tt['code_settled']:.2f}, S21 {tt['s21_3g_db']:.2f} dB; every current +10 %: "
              f"{tt['s21_bias_db']:+.2f} dB (" + ", ".join(f"{LABELS[name]} {tt[f'{name}_bias_db']:+.2f}" for name in PATH) + ")"]
-    for corner in (*RES_CORNERS, *SIGNOFF_CORNERS):
-        one = load(runs, corner)
+    corners = {corner: load(runs, corner) for corner in (*RES_CORNERS, *SIGNOFF_CORNERS)}
+    for corner, one in corners.items():
         terms = shares(one, tt)
         lines.append(f"{corner}: code {one['code_settled']:.2f}, S21 {terms['s21_3g']:+.2f} dB against tt ("
                      + ", ".join(f"{LABELS[name]} {terms[name]:+.2f}" for name in PATH) + ")")
-    ends = {corner: load(runs, corner)["s21_3g_db"] - tt["s21_3g_db"] for corner in SIGNOFF_CORNERS}
+    ends = {corner: corners[corner]["s21_3g_db"] - tt["s21_3g_db"] for corner in SIGNOFF_CORNERS}
     worst = max(ends, key=lambda corner: abs(ends[corner]))
     lines.append(f"spread of the settled gain: {abs(ends[worst]):.2f} dB at {worst} "
                  f"({', '.join(f'{corner} {value:+.2f}' for corner, value in ends.items())})")
@@ -153,7 +153,7 @@ def main(argv):
         else:
             print("usage: python3 -m pelwideband.spread bench | summary DIR | crossings DIR")
             return 2
-    except (MeasurementError, bench.spice.SimulationError) as error:
+    except (MeasurementError, spice.SimulationError) as error:
         print(f"Error: spread: {error}")
         return 1
     return 0
