@@ -12,8 +12,9 @@ model_grid: block runs of the model bench over temperature, supply and code
 * ngspice's sourcepath, which signoff's .spiceinit sets to the project.
 *
 * At each point of the grid (temperature x supply x code):
-*   1. an operating point of the whole IP at that fixed code: I0, the
-*      replica's gain (VRP - VRN) / (VIP - VIN), the divider's k and the nodes;
+*   1. an operating point of the whole IP at that fixed code: the replica's
+*      gain (VRP - VRN) / (VIP - VIN), the divider's k and the nodes (I0 comes
+*      from benches/model_passives.sp at the same temperatures and supplies);
 *   2. stage1 and stage2 alone, held at those node voltages through ideal bias
 *      tees (1 H, 1 F): M1's current through S1's source, MT's through
 *      stage1's VSS, M2's through stage2's VSS; an .sp at 2, 3 and 4 GHz of
@@ -119,8 +120,6 @@ foreach tc -40 0 50 105
       echo grid_temp = $tc
       echo grid_vdd = $supply
       echo grid_code = $code
-      let q = @m.xip.xbg.xmno.msky130_fd_pr__nfet_01v8[id]
-      echo i0 = $&q
       let q = (v(xip.vrp) - v(xip.vrn)) / (v(xip.vip) - v(xip.vin))
       echo a_r = $&q
       let q = (v(xip.vkp) - v(xip.vkn)) / (v(xip.vip) - v(xip.vin))

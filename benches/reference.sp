@@ -12,7 +12,8 @@ reference: I0 of the on-chip generator at both temperature ends
 *                 the cells ($SIGNOFF_NETLIST), the kit's standard cells,
 *                 the analog top blocks/pelwideband.spice
 *                 and the IP on its fixture, benches/die.inc
-*   reference.inc one line, the calibrated code: .param code=C
+*   reference.inc the calibrated code, .param code=C, and MNO's devices as
+*                 the netlist names them, `set i0_fingers = ( ... )`
 * benches/fixed_code.inc is found through ngspice's sourcepath, which
 * signoff's .spiceinit, copied into the run folder, sets to the project.
 
@@ -28,7 +29,10 @@ let n = 0
 foreach celsius -40 105
   option temp=$celsius
   op
-  let i0 = @m.xip.xbg.xmno.msky130_fd_pr__nfet_01v8[id]
+  let i0 = 0
+  foreach finger $i0_fingers
+    let i0 = i0 + $finger
+  end
   echo temp_{$&n} = $celsius
   echo i0_{$&n} = $&i0
   let n = n + 1

@@ -166,7 +166,10 @@ def dac_share(code):
 
 def reference_currents(context, code):
     """{temperature: I0} at both ends of the range, from operating points of benches/reference.sp at a fixed code."""
-    values = spice.values(run_deck(context, "reference", "reference", [f".param code={check_code(code)}"]))
+    sink = [f"@m.xip.xbg.{inst.lower()}.m{model.lower()}[id]"
+            for inst, model in loop.mos_instances(context.netlist.read_text(), "bias_gen", "VN", ("I0", "VSS"))]
+    lines = [f".param code={check_code(code)}", ".control", f"set i0_fingers = ( {' '.join(sink)} )", ".endc"]
+    values = spice.values(run_deck(context, "reference", "reference", lines))
     temps = [values.get(f"temp_{n}") for n in range(len(TEMPERATURES) + 1)]
     if temps != [*TEMPERATURES, None]:
         raise MeasurementError(f"reference.sp ran at {temps[:-1]} C, not at {list(TEMPERATURES)} C")

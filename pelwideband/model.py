@@ -63,6 +63,51 @@ def calibrated_code(replica_gain, k=K_DIVIDER):
     return code, code + float(share)
 
 
+# ---- resistor and capacitor corners -------------------------------------------
+# The block runs fix every figure at the res/cap of their own corner. RL, RS,
+# RD and RB are units of one res_high_po; CB, CC, CO and CD are MIMs. At another
+# res/cap each passive is its fitted value times that corner's scale s_R or
+# s_C (the unit's value there over its value at the fit), and the devices keep
+# the currents and node voltages of the fit.
+
+def constant_gm_current(i0_fit, r_scale, exponent):
+    """I0 = I0_fit s_R^-p: bias_gen holds gm(MN1) RB, so I0 goes as RB^-1 in weak
+    inversion and RB^-2 in strong; p lies between, fitted from the res/cap corners."""
+    return i0_fit * r_scale ** (-exponent)
+
+
+def replica_gain_scaled(gain_fit, r_scale):
+    """gm_r RS at the same tail current with RS scaled: a = a_fit s_R."""
+    return gain_fit * r_scale
+
+
+def branch_admittance(y, first, second, admittance):
+    """Y with an admittance added between nodes `first` and `second` (None: ground)."""
+    y = np.array(y, dtype=complex)
+    y[first, first] += admittance
+    if second is not None:
+        y[second, second] += admittance
+        y[first, second] -= admittance
+        y[second, first] -= admittance
+    return y
+
+
+def stage1_at_scale(y_stage1, rl_fit, r_scale):
+    """stage1's 4-port (G1 D1 S1 PK1) with RL, between D1 and PK1, at RL_fit s_R."""
+    return branch_admittance(y_stage1, 1, 3, (1 / r_scale - 1) / rl_fit)
+
+
+def stage2_at_scale(y_stage2, rd_fit, cd_fit, r_scale, c_scale, freq):
+    """stage2's 2-port (G2 D2) with RD at RD_fit s_R and CD at CD_fit s_C, both from D2 to AC ground."""
+    w = 2 * math.pi * freq
+    return branch_admittance(y_stage2, 1, None, (1 / r_scale - 1) / rd_fit + 1j * w * cd_fit * (c_scale - 1))
+
+
+def mim_at_scale(y_mim, c_scale):
+    """A MIM's 2-port at C_fit s_C: its admittance scales with its capacitance."""
+    return np.asarray(y_mim, dtype=complex) * c_scale
+
+
 # ---- passive parts -------------------------------------------------------------
 
 def inductor_impedance(inductance, freq, q=Q_INDUCTOR, f_q=F_Q):

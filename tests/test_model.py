@@ -256,7 +256,7 @@ def grid_log(skip=None, swap=False, value=None):
         points[0], points[1] = points[1], points[0]
     for n, (temp, vdd, code) in enumerate(points):
         lines.append(f"grid_point = {n}")
-        record = {"grid_temp": temp, "grid_vdd": vdd, "grid_code": code, "i0": 1e-5 + 1e-8 * n, "a_r": 2.0 + 0.05 * code,
+        record = {"grid_temp": temp, "grid_vdd": vdd, "grid_code": code, "a_r": 2.0 + 0.05 * code,
                   "k_div": 19 / 7, "i_sup": 0.012, "v_g1": 0.66, "v_d1": 1.2, "v_s1": 0.006, "v_pk1": 1.7, "v_itail": 0.6,
                   "v_g2": 0.65, "v_d2": 1.7, "v_vc2": 1.1, "i_m1": 6e-3, "i_mt": 1.4e-3, "i_m2": 4e-3}
         if value and n == 5:
@@ -271,7 +271,7 @@ def test_grid_records_in_order():
     records = modelbench.grid_records(grid_log())
     assert len(records) == 32
     assert (records[9]["temp"], records[9]["vdd"], records[9]["code"]) == (0.0, 1.62, 12)
-    assert records[9]["i0"] == pytest.approx(1e-5 + 9e-8)
+    assert records[9]["a_r"] == pytest.approx(2.6)
 
 
 def test_grid_records_fail_on_a_missing_or_misplaced_point():
@@ -283,3 +283,104 @@ def test_grid_records_fail_on_a_missing_or_misplaced_point():
         modelbench.grid_records(grid_log(value={"i_m1": -6e-3}))
     with pytest.raises(MeasurementError, match="31 grid points"):
         modelbench.grid_records(grid_log().split("grid_point = 31")[0])
+
+
+# ---- the resistor and capacitor corners ----------------------------------------
+
+def test_stage1_at_scale_is_the_stage_with_rl_scaled():
+    y = bare_stage1(0.08, 0.4e-12, 80.0, cgd=0.1e-12)
+    assert np.allclose(model.stage1_at_scale(y, 80.0, 1.15), bare_stage1(0.08, 0.4e-12, 92.0, cgd=0.1e-12))
+    assert np.allclose(model.stage1_at_scale(y, 80.0, 1.0), y)
+    # a 2x error in RL's value at the fit would leave a residue
+    assert not np.allclose(model.stage1_at_scale(y, 40.0, 1.15), bare_stage1(0.08, 0.4e-12, 92.0, cgd=0.1e-12))
+
+
+def test_stage2_at_scale_moves_rd_and_cd_on_d2_alone():
+    rd, cd = 45.0, 1.1e-12
+    y = np.array([[1j * W * 0.3e-12, 0.0], [0.09, 1 / rd + 1j * W * cd]], dtype=complex)
+    scaled = model.stage2_at_scale(y, rd, cd, 0.86, 0.89, F)
+    assert scaled[1, 1] == pytest.approx(1 / (rd * 0.86) + 1j * W * cd * 0.89)
+    assert (scaled[0, 0], scaled[0, 1], scaled[1, 0]) == pytest.approx((y[0, 0], y[0, 1], y[1, 0]))
+
+
+def test_branch_admittance_to_ground_and_between_nodes():
+    y = model.branch_admittance(np.zeros((2, 2)), 0, 1, 0.02)
+    assert np.allclose(y, [[0.02, -0.02], [-0.02, 0.02]])
+    y = model.branch_admittance(y, 1, None, 0.01)
+    assert np.allclose(y, [[0.02, -0.02], [-0.02, 0.03]])
+
+
+def test_constant_gm_current_follows_rb_to_its_exponent():
+    assert model.constant_gm_current(10e-6, 1.2, 1.0) == pytest.approx(10e-6 / 1.2)
+    assert model.constant_gm_current(10e-6, 1.2, 2.0) == pytest.approx(10e-6 / 1.44)
+    assert model.constant_gm_current(10e-6, 0.8, 1.0) > 10e-6
+    assert model.replica_gain_scaled(2.5, 1.14) == pytest.approx(2.85)
+    assert np.allclose(model.mim_at_scale(np.eye(2) * 1j, 1.1), np.eye(2) * 1.1j)
+
+
+HEADER = """.include /kit/continuous/parameters_fet_ss.spice
+.include /kit/continuous/parameters_res_high.spice
+.include /kit/continuous/parameters_cap_high.spice
+.include /kit/rescap/res_high__cap_high.spice
+.include /kit/rescap/res_high__cap_high__lin.spice
+"""
+
+
+def test_header_at_swaps_the_res_cap_files_alone():
+    assert modelbench.rescap_of(HEADER) == "high"
+    typical = modelbench.header_at(HEADER, "typical")
+    assert modelbench.rescap_of(typical) == "typical"
+    assert "parameters_res_nom.spice" in typical and "parameters_cap_nom.spice" in typical
+    assert "res_typical__cap_typical__lin.spice" in typical and "parameters_fet_ss.spice" in typical
+    low = modelbench.header_at(HEADER, "low")
+    assert "parameters_res_low.spice" in low and "res_low__cap_low.spice" in low and "high" not in low
+
+
+def test_header_at_refuses_what_it_cannot_read():
+    with pytest.raises(MeasurementError, match="no res/cap corner"):
+        modelbench.header_at(HEADER, "nokit")
+    with pytest.raises(MeasurementError, match="not one"):
+        modelbench.rescap_of(HEADER.replace("res_high__cap_high.spice", "res_low__cap_low.spice"))
+    with pytest.raises(MeasurementError, match="moves them together"):
+        modelbench.rescap_of(HEADER.replace("res_high__cap_high", "res_high__cap_low"))
+    with pytest.raises(MeasurementError, match="not one"):
+        modelbench.rescap_of("")
+    with pytest.raises(MeasurementError, match="parameter file"):
+        modelbench.header_at(HEADER.replace("parameters_cap_high", "other"), "low")
+
+
+def passive_log(skip=None, value=None):
+    lines = []
+    for n, (temp, vdd) in enumerate(modelbench.passive_points()):
+        lines.append(f"passive_point = {n}")
+        record = {"passive_temp": temp, "passive_vdd": vdd, "r_unit": 940.0 + temp, "i0": 1e-5, "c_mim": 6e-12, "c_cd": 1e-12}
+        if value and n == 3:
+            record.update(value)
+        lines += [f"{name} = {number:g}" for name, number in record.items() if (n, name) != skip]
+    return "\n".join(lines) + "\n"
+
+
+def test_passive_records_in_order():
+    records = modelbench.passive_records(passive_log())
+    assert len(records) == 8
+    assert (records[3]["temp"], records[3]["vdd"], records[3]["r_unit"]) == (0.0, 1.98, 940.0)
+
+
+def test_passive_records_fail_on_a_missing_or_garbled_point():
+    with pytest.raises(MeasurementError, match="c_cd not printed"):
+        modelbench.passive_records(passive_log(skip=(2, "c_cd")))
+    with pytest.raises(MeasurementError, match="not positive"):
+        modelbench.passive_records(passive_log(value={"i0": -1e-5}))
+    with pytest.raises(MeasurementError, match="not 0 C"):
+        modelbench.passive_records(passive_log(value={"passive_temp": 50}))
+    with pytest.raises(MeasurementError, match="7 passive points"):
+        modelbench.passive_records(passive_log().split("passive_point = 7")[0])
+
+
+def test_leaf_values_of_the_stages(tmp_path):
+    values = modelbench.leaf_values()
+    assert (values["rl_units"], values["rd_units"], values["cd_wl"]) == (12, 21, [23.0, 23.0])
+    empty = tmp_path / "stage2.spice"
+    empty.write_text(".subckt stage2 G2 D2 VB2 VC2 VDD VSS\n.ends\n")
+    with pytest.raises(MeasurementError):
+        modelbench.leaf_values(stage2=empty)
