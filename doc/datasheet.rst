@@ -732,8 +732,7 @@ not built stands in ``signoff/pending``, which CI prints:
   registered without one (the host sets the word before raising OVR).
 - The model's want of a resistor and capacitor corner (doc/design_review.rst,
   W4), taken with the remaining leaves.
-- bias_gen, ref_divider, the comparator and the top are not drawn yet
-  (section 11).
+- ref_divider, the comparator and the top are not drawn yet (section 11).
 
 The trimmed spread is met at 1.41 dB (ff_cold +1.41 dB, ss_hot -1.36 dB)
 against 1.5 dB, with about a third of a code step of margin: a search one code
@@ -744,12 +743,12 @@ gate nothing, are printed by every sign-off run: input P1dB at 3 GHz is
 11. Layout and area
 -------------------
 
-stage1, stage2 and trim_dac are drawn in Magic by the scripts in ``layout/``
+stage1, stage2, trim_dac and bias_gen are drawn in Magic by the scripts in ``layout/``
 (kit device generators and standard cells, straight wires) and extracted with
 capacitance only; every bench of the sign-off simulates their extracted
 netlists, with parallel fingers merged as the schematic splits them. stage2
 lies under the substrate marker, so that its ground stays the net VSS2 when
-the top is drawn. bias_gen, ref_divider and the comparator are not drawn yet
+the top is drawn. ref_divider and the comparator are not drawn yet
 and are simulated from their schematics; the top is not drawn, and its routes,
 the plates of its MIMs and the substrate between its ground groups (300 ohm)
 carry estimates.
@@ -760,7 +759,7 @@ carry estimates.
 
    * - Leaf
      - Area
-     - Own row, extracted, over tt, ss_hot, ff_cold (``signoff run signoff/LEAF.toml``, revision 91fbc37 for stage1 and stage2, 62e9530 for trim_dac)
+     - Own row, extracted, over tt, ss_hot, ff_cold (``signoff run signoff/LEAF.toml``, revision 91fbc37 for stage1 and stage2, 62e9530 for trim_dac, 0ce0071 for bias_gen)
    * - stage1
      - 2769 um2
      - gm_r RS 2.64 to 2.79, within 2.0-4.0
@@ -770,15 +769,22 @@ carry estimates.
    * - trim_dac
      - 23916 um2
      - INL 0.09 to 0.42, at most 0.5 LSB
+   * - bias_gen
+     - 5200 um2
+     - I0 into trim_dac's reference diode 9.93 to 10.80 uA, within 6.3-16.1 uA
 
-The drawn core is 0.032 mm2 without the inductors, the top's MIMs and its
+The drawn core is 0.037 mm2 without the inductors, the top's MIMs and its
 decoupling (8400 um2 of MOS gate). Each leaf is DRC-clean in KLayout's and
 Magic's rules and matches its schematic in Netgen (signoff/LEAF.toml). In
 trim_dac, each bit's current step against bit 0's is 1.998, 3.984, 7.918 and
 15.64 at ss_hot (dac_inl in trim_dac's sign-off run of revision eb710a4; the
 DAC's units are unchanged since), within 2.2 % of 2, 4, 8 and 16 at
-its three corners. The picture is rendered from the GDS of ``make layout``
-at one scale by ``doc/plots.py``; doc/layout_stage1.png, layout_stage2.png
-and layout_trim_dac.png show each leaf alone.
+its three corners. With bias_gen's extracted netlist, the startup bench at tt
+(``signoff sim signoff/pelwideband.toml startup --corner tt``) reads I0 =
+10.16 uA and I0(105 C)/I0(-40 C) = 1.355, as on its schematic, and a settling
+time of 0.008 us after the 1 us ramp (0.001 us on the schematic), against
+1 us. The picture is rendered from the GDS of ``make layout``
+at one scale by ``doc/plots.py``; doc/layout_stage1.png, layout_stage2.png,
+layout_trim_dac.png and layout_bias_gen.png show each leaf alone.
 
 .. image:: layout_core.png

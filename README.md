@@ -36,8 +36,8 @@ supplies (VDD1 for stage 1, VDD2 for stage 2, VDDA for the bias and logic) and
 three grounds (VSSLS for LS's return alone, VSS2 for stage 2, VSSA for the
 rest), each on pins of its own, with a damped MOS decoupling capacitor a
 supply. The state machine is `rtl/sar_fsm.sv`; in ngspice it runs in Icarus through
-d_cosim, with kit buffers on every digital line. stage1, stage2 and trim_dac
-are drawn in Magic (section 5); bias_gen, ref_divider and the comparator are
+d_cosim, with kit buffers on every digital line. stage1, stage2, trim_dac and
+bias_gen are drawn in Magic (section 5); ref_divider and the comparator are
 not drawn yet and are simulated from their schematics.
 
 ## 2. Results
@@ -59,7 +59,7 @@ four planted faults are caught. Its verdict read SIGNOFF FAIL for one reason
 alone: the goal still stood in `signoff/pending`, and signoff fails a pending
 row under which nothing fails. The next commit removed that row and changes
 no circuit. stage1, stage2 and trim_dac each reach SIGNOFF PASS in their own
-configurations. What is not built yet (three leaves undrawn, the assembled
+configurations. What is not built yet (two leaves undrawn, the assembled
 top, the model's resistor corner) is listed in `signoff/pending`, outside
 signoff's rows.
 
@@ -197,7 +197,7 @@ the sweep's best, which the 2-LSB row allows.
 
 ## 5. Layout
 
-stage1, stage2 and trim_dac are drawn by short Magic scripts in `layout/`,
+stage1, stage2, trim_dac and bias_gen are drawn by short Magic scripts in `layout/`,
 which place the kit's device generators and standard cells and join them with
 straight wires. `make layout` writes `build/layout/LEAF.gds`. Each drawn leaf
 has a configuration of its own, `signoff/LEAF.toml` (kind analog, tt, ss_hot and
@@ -209,16 +209,19 @@ LVS match and one row on the leaf alone, simulated on its extracted netlist.
 | stage1 | M1 in groups of 12 fingers with the replica halves about the centre, dummies and one guard ring, metal1 on M1's stripes only where strapped; RL and RS interleaved in one array; MT and RB1 beside | 2769 um2 | gm_r RS 2.64 to 2.79, within 2.0-4.0 |
 | stage2 | M2 and M3 as one cascode array with dummies and a guard ring; RD in one array; CD, CC2 and RB2 beside; the whole cell under the substrate marker, so that VSS2 stays its own net in the top | 5319 um2 | S21 at 3 GHz 7.15 to 8.46 dB, at least 3.8 dB |
 | trim_dac | DAC units in one common-centroid array; bank with the servo's folds, mirrors, MB1 and the servo's pair together; the string in one array; MIMs at the edge | 23916 um2 | INL 0.09 to 0.42 LSB, at most 0.5 LSB |
+| bias_gen | MN1, MN2 and MN1's copies MND and MNO as units of 2 fingers in one mirror-symmetric row with dummies and a ring; RB in one array; MPA and MPB interleaved in one diffusion, MPAC and MPBC as single fingers in ABBA order, in one VDD ring; the start-up devices and CS beside | 5200 um2 | I0 9.93 to 10.80 uA, within 6.3-16.1 uA |
 
-The drawn core is 0.032 mm2 without the inductors, the top's MIMs and the
+The drawn core is 0.037 mm2 without the inductors, the top's MIMs and the
 decoupling (8400 um2 of MOS gate, not drawn yet). The figures of
 the table are from the leaves' sign-off runs, of revision 91fbc37 for stage1
-and stage2 and of the revision that adds the MB1 servo for trim_dac. The
+and stage2, of the revision that adds the MB1 servo for trim_dac and of
+0ce0071 for bias_gen. The
 pictures below are rendered from the GDS by `layout/render.py`.
 
 ![stage1](doc/layout_stage1.png)
 ![stage2](doc/layout_stage2.png)
 ![trim_dac](doc/layout_trim_dac.png)
+![bias_gen](doc/layout_bias_gen.png)
 
 ## 6. Tools
 
