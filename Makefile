@@ -10,7 +10,7 @@ CONFIG   := signoff/pelwideband.toml
 LAYOUTS  := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup rtl layout extracted test sim signoff units crossings spread mismatch sweeps plots clean
+.PHONY: setup rtl layout extracted test sim signoff units crossings spread mismatch sweeps vref touchstone plots clean
 
 # setup: the Python packages of requirements.txt (about 1 min on a fresh machine)
 setup:
@@ -93,6 +93,18 @@ SWEEP_CORNERS := sweep_tt,sweep_ss,sweep_ff,sweep_sf,sweep_fs
 sweeps: rtl extracted
 	signoff sim "studies/sweeps.toml" model_fit --corner $(SWEEP_CORNERS) --samples 0 --out "$(BUILD)/sweeps"
 	$(PYTHON) -m pelwideband.sweeps "$(BUILD)/sweeps" "doc/sweeps.csv" "doc/sweeps.rst"
+
+# vref: the calibrated code and S21 at 3 GHz with VREF at 1.14, 1.20 and 1.26 V,
+# at tt and ss_hot, outside CI, report in build/vref (about 4 min on 8 cores)
+vref: setup rtl extracted
+	signoff sim "studies/vref.toml" vref --corner tt,ss_hot --samples 0 --out "$(BUILD)/vref"
+
+# touchstone: S-parameter views of the calibrated IP, on the die bench and in
+# the package, at the four corners, build/touchstone/pelwideband_DUT_CORNER.s2p
+# (never committed; about 6 min on 8 cores)
+touchstone: setup rtl extracted
+	signoff sim "$(CONFIG)" amp package --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out "$(BUILD)/touchstone/runs"
+	$(PYTHON) -m pelwideband.views "$(BUILD)/touchstone/runs" "$(BUILD)/touchstone"
 
 # plots: the datasheet's plots, doc/plot_*.png and doc/layout_core.png, from
 # the sign-off run in build/signoff/pelwideband (make signoff), the model

@@ -7,7 +7,7 @@ cal: power-up calibration, then an override sweep of all 64 code and swap words
 * OVR falls and the search runs again. post reads cal.dat and prints the
 * figures.
 
-.param vdd=1.8 tovr=6u tone=0 ftone=3e9 tdelay=0
+.param vdd=1.8 vref_pin=1.2 tovr=6u tone=0 ftone=3e9 tdelay=0
 .include "rig.inc"
 
 .tran 1n 22.6u

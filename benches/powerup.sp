@@ -15,7 +15,8 @@ powerup: power-up calibration of the whole IP, for the command benches
 *                 die bench (benches/die.inc) or in its package
 *                 (benches/package.inc)
 *   powerup.inc   the run's temperature, .param temp_run=T (the corner's, or
-*                 the other end of the range for drift), and in .control
+*                 the other end of the range for drift), VREF's level
+*                 .param vref_pin=V (1.2 V, or 5 % off for vref), and in .control
 *                 `set record = NAME`, the record NAME.dat
 *   fixture.inc   benches/fsm_io.inc and benches/rig.inc, with the state
 *                 machine's build linked into the run folder (d_cosim folds

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * rig.inc  power-up test fixture around the whole IP
 * ----------------------------------------------------------------------------
-* Needs .param vdd, tovr (override start), tone (RFIN EMF, V peak), ftone and
+* Needs .param vdd, vref_pin (VREF, 1.2 V), tovr (override start), tone (RFIN EMF, V peak), ftone and
 * tdelay (tone start). Supply ramps 0 to vdd in 1 us; reset releases at 2 us;
 * CLK is 10 MHz with rising edges at 50 ns + k 100 ns.
 
@@ -11,7 +11,7 @@
 * supply, references
 Vsup  vsup 0   PWL(0 0 1u {vdd})
 Rsup  vsup vdd 0.05
-Vref  vrefs 0  PWL(0 0 1u 1.2)
+Vref  vrefs 0  PWL(0 0 1u {vref_pin})
 Rref  vrefs vref 100
 
 * clock, reset

@@ -5,7 +5,7 @@ whole: power-up, calibration, then a -40 dBm 3 GHz tone through the IP
 * DONE rises by 4.6 us; the tone starts at 5 us and post fits its 3 GHz
 * component over the last 6 periods at RFOUT.
 
-.param vdd=1.8 tovr=1 tone=6.3246m ftone=3e9 tdelay=5u
+.param vdd=1.8 vref_pin=1.2 tovr=1 tone=6.3246m ftone=3e9 tdelay=5u
 .include "rig.inc"
 
 .tran 0.1n 5.012u

@@ -18,6 +18,8 @@ SWEEP_POINTS = 400                      # 0.1-20 GHz, 50 MHz apart, as benches/s
 RESET_CODE = 12
 DUTS = ("die", "package")               # benches/die.inc: pins on the board's nets; benches/package.inc: through bond wires
 DONE_BY = 5.1e-6                        # code read-back time of benches/powerup.sp
+VREF = 1.2                              # the divider's reference, V
+VREF_STEPS = (0.95, 1.05)               # its tolerance, checked by the bench vref
 BOND = 1e-9                             # bond wire of benches/package.inc
 POWERUP_LINES = ["done", *waves.BITS, "rail"]   # the record of benches/powerup.sp, in its order
 
@@ -103,13 +105,17 @@ def rig(folder):
     return harness + fixture
 
 
-def calibrate(context, temp=None, dut="die"):
-    """The code that the FSM finds after power-up at this corner and sample, at another temperature, or in the package."""
+def calibrate(context, temp=None, dut="die", vref=VREF):
+    """The code that the FSM finds after power-up at this corner and sample, at another temperature, in the package,
+    or with VREF at another level."""
     celsius = run_temp(context, temp)
     context.folder.mkdir(parents=True, exist_ok=True)
     (context.folder / "fixture.inc").write_text(rig(context.folder))
     name = f"powerup_{celsius}" if dut == "die" else f"powerup_{dut}_{celsius}"
-    run_deck(context, "powerup", name, [f".param temp_run={celsius} lbond={BOND:g}", ".control", f"set record = {name}", ".endc"], outputs=[f"{name}.dat"], dut=dut)
+    if vref != VREF:
+        name += f"_vref{round(vref * 1000)}"
+    run_deck(context, "powerup", name, [f".param temp_run={celsius} lbond={BOND:g} vref_pin={vref:g}", ".control", f"set record = {name}", ".endc"],
+             outputs=[f"{name}.dat"], dut=dut)
     record = waves.read_wrdata(context.folder / f"{name}.dat", POWERUP_LINES)
     cycles, _ = waves.settle(record, context.vdd)
     return waves.code_at(record, DONE_BY, context.vdd), cycles
@@ -387,7 +393,31 @@ def kick(context):
     return figures
 
 
-BENCHES = {"amp": amp, "drift": drift, "noise": noise, "biasloop": biasloop, "p1db": p1db, "package": package, "kick": kick}
+# ---- vref --------------------------------------------------------------------
+
+def vref(context):
+    """The calibrated code and S21 at 3 GHz with VREF at 1.2 V and 5 % either side.
+
+    The target k dV against gm_r RS dV is a ratio of one divider, so VREF
+    should move neither; code_change and s21_3g_change_db are the largest
+    moves from the 1.2 V figures.
+    """
+    figures = {}
+    for step in (1.0, *VREF_STEPS):
+        level = VREF * step
+        code, _ = calibrate(context, vref=level)
+        label = f"{round(level * 1000)}mv"
+        network = sparams(context, code, {"cal": code}, name=f"vref_{label}")["cal"]
+        figures[f"code_{label}"] = code
+        figures[f"s21_3g_{label}_db"] = meas.band_figures(meas.forward(network, 2e9, 4e9))["s21_3g_db"]
+    nominal = f"{round(VREF * 1000)}mv"
+    others = [f"{round(VREF * step * 1000)}mv" for step in VREF_STEPS]
+    figures["code_change"] = max(abs(figures[f"code_{label}"] - figures[f"code_{nominal}"]) for label in others)
+    figures["s21_3g_change_db"] = max(abs(figures[f"s21_3g_{label}_db"] - figures[f"s21_3g_{nominal}_db"]) for label in others)
+    return figures
+
+
+BENCHES = {"amp": amp, "vref": vref, "drift": drift, "noise": noise, "biasloop": biasloop, "p1db": p1db, "package": package, "kick": kick}
 
 
 def main(name):

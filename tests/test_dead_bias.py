@@ -45,7 +45,7 @@ def record(tmp_path_factory):
 
     folder = tmp_path_factory.mktemp("dead_bias")
     (folder / "preamble.inc").write_text(preamble(Path(os.environ["PDK_ROOT"])))
-    (folder / "powerup.inc").write_text(f"* powerup.inc  run temperature and record\n.param temp_run={TEMP}\n"
+    (folder / "powerup.inc").write_text(f"* powerup.inc  run temperature and record\n.param temp_run={TEMP} vref_pin=1.2\n"
                                         f".control\nset record = powerup_{TEMP}\n.endc\n")
     (folder / "fixture.inc").write_text(bench.rig(folder))
     start = time.monotonic()
