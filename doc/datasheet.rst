@@ -120,6 +120,39 @@ ports.
        as a dead or saturated bias gives; low in reset, under override and
        during a search
 
+The absolute maximum ratings below come from the kit's device limits, since
+the IP has no protection of its own (RFIN and RFOUT reach the MIM plates of CB
+and CO directly). The SkyWater SKY130 PDK documentation (Device Details: 1.8 V
+NMOS FET, 1.8 V low-VT NMOS FET and 1.8 V PMOS FET, "Operating voltages where
+SPICE models are valid") gives VDS and VGS of 0 to 1.95 V and VBS of +0.3 to
+-1.95 V for every transistor the IP uses, and its MiM Capacitor page 0 to
+5.0 V across a MIM. No rating beyond those voltages can be given. The
+specification's highest supply, 1.98 V, lies 30 mV above the models' range:
+the figures at ff_cold are the models' at 1.98 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Pin
+     - Absolute maximum
+     - Device that sets it
+   * - VDD1, VDD2, VDDA to their grounds
+     - 1.98 V
+     - the 1.8 V devices (1.95 V in the kit's documentation, 1.98 V run at ff_cold)
+   * - VSSLS, VSS2, VSSA to each other
+     - +-0.3 V
+     - bodies on the shared substrate; VBS limit of +0.3 V
+   * - CODE4..0, SWAP, VREF
+     - -0.3 V to VDDA + 0.3 V
+     - gate inputs of the kit buffers and the divider; VBS limit of +0.3 V
+   * - RFIN, RFOUT (DC, to VSSA)
+     - +-5.0 V
+     - CB and CO, MIMs of 0 to 5.0 V
+   * - RF input power at RFIN
+     - not established
+     - the gate of M1 (VGS <= 1.95 V); the p1db bench stops at compression
+
 4. Operating conditions
 -----------------------
 
@@ -157,6 +190,37 @@ slow and fast corners.
      - -40 C
      - low
 
+The conditions an integrator must hold are listed below; each names the run
+or the calculation behind it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Condition
+     - Range
+     - Shown by
+   * - Supplies VDD1, VDD2, VDDA
+     - 1.62 to 1.98 V, together
+     - every row at the four corners; the three supplies are one net on the
+       benches
+   * - Die temperature
+     - -40 to 105 C
+     - the corners
+   * - VREF
+     - 1.20 V +-5 %
+     - the code and S21 at 3 GHz unchanged at 1.14 and 1.26 V (section 5)
+   * - VREF source impedance
+     - at most 2.7 kohm
+     - VREF draws 22 uA, so 2.7 kohm drops 60 mV, 5 % of 1.2 V; the benches
+       drive it through 100 ohm
+   * - CLK
+     - 10 MHz, CMOS levels on VDDA
+     - every calibration run; see section 5 for slower clocks
+   * - RF source and load
+     - 50 ohm, AC-coupled inside
+     - the S-parameter and noise benches
+
 Every source in the benches is fed through a real impedance: 50-ohm ports,
 VREF through 100 ohm, the digital pins through kit buffers; the supply ramps
 from 0 in 1 us and reset releases at 2 us. The crossings of the corners (slow
@@ -174,6 +238,72 @@ change sign between the passes. The code is the rounded mean of the two
 results, and DONE rises 26 cycles (2.6 us) after reset release. While OVR is
 high the code and SWAP follow OVR_WORD and DONE is low; when OVR falls the
 search runs again and DONE rises 28 cycles after the fall.
+
+The host runs the sequence below. Each step's time is the one that every
+calibration bench uses, with the figure that shows it sufficient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Step
+     - Host action
+     - Timing and the run behind it
+   * - 1
+     - Hold RST_N low and OVR low, and ramp the three supplies together
+     - ramps of 1 us and 100 us run; I0 settles within 0.01 us of the ramp's
+       end and the MB1 servo within 0.25 us (startup bench)
+   * - 2
+     - Keep RST_N low for at least 1 us after the supplies settle, with VREF
+       and CLK running
+     - the benches release reset 1 us after the ramp; rst_n is asynchronous,
+       and in fsm_tb a reset asserted between clock edges sets the reset
+       values at once
+   * - 3
+     - Release RST_N
+     - DONE rises 26 cycles later (2.6 us at 10 MHz); the row allows 40
+   * - 4
+     - Read RAIL at DONE
+     - RAIL high marks a part that is not calibrated (a pass ended at code 0
+       or 31)
+   * - 5
+     - Stop CLK if wanted
+     - after DONE the state machine sits in its final state and holds CODE,
+       SWAP, DONE and RAIL in flip-flops; nothing more is clocked
+   * - 6
+     - To calibrate again: pulse RST_N low, or raise OVR and lower it
+     - a reset runs steps 3 and 4; after OVR falls DONE rises 28 cycles later
+
+CLK is 10 MHz in every run. A slower clock only gives each trial more time,
+since each trial lasts two cycles and the logic is static; a faster clock has
+not been run. The comparator decides within the tdec_ns of the cmpoff bench
+(section 6), well inside the 200 ns of a trial at 10 MHz.
+
+VREF moves neither the code nor the gain: the target k dV and the replica's
+gm_r RS dV are taken from one divider, so their ratio holds. make vref
+(studies/vref.toml, bench vref) calibrates with VREF at 1.14, 1.20 and
+1.26 V and takes S21 at 3 GHz at each code.
+
+In the run of revision 8313c8b (``make vref``, extracted stage1, stage2,
+trim_dac and bias_gen, schematic ref_divider and comparator) the code and the
+gain did not move:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - VREF 1.14 V
+     - VREF 1.20 V
+     - VREF 1.26 V
+   * - tt: code, S21 at 3 GHz
+     - 11, 14.39 dB
+     - 11, 14.39 dB
+     - 11, 14.39 dB
+   * - ss_hot: code, S21 at 3 GHz
+     - 11, 13.02 dB
+     - 11, 13.02 dB
+     - 11, 13.02 dB
 
 The calibration figures below come from the cal bench of the sign-off run of revision 5bb5503 (``signoff run signoff/pelwideband.toml``, extracted leaves): one
 transient a corner, power-up, search, then an override sweep of all 64 words
@@ -788,3 +918,43 @@ at one scale by ``doc/plots.py``; doc/layout_stage1.png, layout_stage2.png,
 layout_trim_dac.png and layout_bias_gen.png show each leaf alone.
 
 .. image:: layout_core.png
+
+12. Views
+---------
+
+The views of the IP, where each comes from, and what is not delivered yet:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - View
+     - Source
+     - Made by
+   * - Schematics
+     - ``blocks/*.spice``, hand-written SPICE subcircuits; the inductors as
+       lumped Q-8 models in ``blocks/ind_q8.spice``
+     - committed
+   * - Layout of the leaves
+     - ``layout/*.tcl``, Magic scripts with the kit's generators
+     - ``make layout`` (GDS and .mag in build/layout, never committed)
+   * - Extracted leaves
+     - Magic's extraction, capacitance only, fingers merged
+     - ``make extracted`` (build/merged)
+   * - S-parameters
+     - the calibrated IP at tt, ss_hot, ss_cold and ff_cold, on the die bench
+       and in the package, 0.1 to 20 GHz, RFIN port 1 and RFOUT port 2
+     - ``make touchstone``: build/touchstone/pelwideband_die_CORNER.s2p and
+       pelwideband_package_CORNER.s2p, from the amp and package benches
+   * - Behavioural model
+     - ``pelwideband/model.py`` with the fit of ``pelwideband/modelbench.py``
+       (section 8)
+     - ``make sweeps``; fitted again by the model bench of each sign-off
+   * - State machine
+     - ``rtl/sar_fsm.sv``, synthesisable SystemVerilog
+     - committed; ``flow/`` runs the kit's stock OpenROAD flow on it
+
+Not delivered yet: the assembled top (the core drawn whole with its routes,
+MIMs and decoupling) and its LEF, so the top's routes, MIM plates and the
+substrate between the ground groups are estimates in ``blocks/pelwideband.spice``.
+

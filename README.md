@@ -29,7 +29,8 @@ the gain at the other.
 Each analog block is one hand-written SPICE subcircuit in `blocks/`, with the
 reason for each size beside the device. The inductors are lumped models with
 Q = 8 at 3 GHz (`blocks/ind_q8.spice`, given to signoff through its
-spice.include since the kit has none) and sit outside the drawn core. LG and
+spice.include: the kit's three centre-tapped spiral models have no layout
+cell in this installation) and sit outside the drawn core. LG and
 LS are the whole gate and source inductances to the board; in a package the
 RFIN bond wire and LS's down-bonds are part of them. The IP has three
 supplies (VDD1 for stage 1, VDD2 for stage 2, VDDA for the bias and logic) and
