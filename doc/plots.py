@@ -50,10 +50,12 @@ SIZE = (8.0, 5.0)                 # inches at DPI: 800 x 500 px
 DPI = 100
 COLOURS_PNG = 128                 # palette of the written PNGs, keeps each under ~100 kB
 
-SWEEP_COLUMNS = ("process", "vdd", "temp", "code", "code_continuous", "s21_3g_db", "nf_3g_db", "note")
+SWEEP_COLUMNS = ("process", "rescap", "vdd", "temp", "code", "code_continuous", "s21_3g_db", "nf_3g_db", "note")
 SWEEP_NUMBERS = ("vdd", "temp", "code", "code_continuous", "s21_3g_db", "nf_3g_db")
 PROCESSES = {"tt": "black", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:orange", "fs": "tab:purple"}
 SUPPLIES = {1.62: "--", 1.8: "-", 1.98: ":"}
+RESCAPS = {"low": ":", "typical": "-", "high": "--"}
+SWEEP_SUPPLY = 1.62                     # the plotted supply, where S21 is least
 TEMPS = (-40.0, 105.0)
 
 LEAVES = ("stage1", "stage2", "trim_dac", "bias_gen")
@@ -171,7 +173,7 @@ def netlist_kind(folders, run):
 def read_sweeps(path):
     """Rows of the model sweep table, each a dict; every column checked.
 
-    Columns: process (tt, ss, ff, sf, fs), vdd (1.62, 1.8, 1.98 V), temp
+    Columns: process (tt, ss, ff, sf, fs), rescap (low, typical, high), vdd (1.62, 1.8, 1.98 V), temp
     (-40 to 105 C), code (0 to 31), code_continuous, s21_3g_db, nf_3g_db
     (numbers), note (free text). A point appears once.
     """
@@ -193,7 +195,7 @@ def read_sweeps(path):
             if None in row or any(row[column] is None for column in SWEEP_COLUMNS):
                 count = sum(value is not None for key, value in row.items() if key is not None) + len(row.get(None, []))
                 raise MeasurementError(f"{path}: garbled, line {line} has {count} fields, not {len(header)}")
-            values = {"process": row["process"].strip(), "note": row["note"]}
+            values = {"process": row["process"].strip(), "rescap": row["rescap"].strip(), "note": row["note"]}
             for column in SWEEP_NUMBERS:
                 try:
                     values[column] = float(row[column])
@@ -203,6 +205,8 @@ def read_sweeps(path):
                     raise MeasurementError(f"{path}: garbled, line {line} {column} is not finite")
             if values["process"] not in PROCESSES:
                 raise MeasurementError(f"{path}: line {line} process '{values['process']}' is not one of {', '.join(PROCESSES)}")
+            if values["rescap"] not in RESCAPS:
+                raise MeasurementError(f"{path}: line {line} rescap '{values['rescap']}' is not one of {', '.join(RESCAPS)}")
             supply = min(SUPPLIES, key=lambda v: abs(v - values["vdd"]))
             if abs(supply - values["vdd"]) > 1e-6:
                 raise MeasurementError(f"{path}: line {line} vdd {values['vdd']:g} is not one of 1.62, 1.8, 1.98")
@@ -211,9 +215,9 @@ def read_sweeps(path):
                 raise MeasurementError(f"{path}: line {line} temp {values['temp']:g} is outside -40 to 105 C")
             if values["code"] != int(values["code"]) or not 0 <= values["code"] <= 31:
                 raise MeasurementError(f"{path}: line {line} code {values['code']:g} is not a 5-bit code")
-            point = (values["process"], values["vdd"], values["temp"])
+            point = (values["process"], values["rescap"], values["vdd"], values["temp"])
             if point in seen:
-                raise MeasurementError(f"{path}: line {line} repeats {point[0]}, {point[1]:g} V, {point[2]:g} C")
+                raise MeasurementError(f"{path}: line {line} repeats {point[0]}, res/cap {point[1]}, {point[2]:g} V, {point[3]:g} C")
             seen.add(point)
             rows.append(values)
     if not rows:
@@ -454,13 +458,17 @@ def draw_sweeps(data, run):
     left, right = fig.subplots(1, 2, sharex=True)
     lines = {}
     for row in data["rows"]:
-        lines.setdefault((row["process"], row["vdd"]), []).append(row)
-    for (process, vdd), rows in sorted(lines.items(), key=lambda item: (list(PROCESSES).index(item[0][0]), item[0][1])):
+        if row["vdd"] == SWEEP_SUPPLY:
+            lines.setdefault((row["process"], row["rescap"]), []).append(row)
+    if not lines:
+        raise MeasurementError(f"{data['source']}: no points at {SWEEP_SUPPLY:g} V")
+    order = lambda item: (list(PROCESSES).index(item[0][0]), list(RESCAPS).index(item[0][1]))
+    for (process, rescap), rows in sorted(lines.items(), key=order):
         rows.sort(key=lambda row: row["temp"])
         temp = [row["temp"] for row in rows]
-        style = {"color": PROCESSES[process], "ls": SUPPLIES[vdd], "lw": 1.1, "marker": ".", "ms": 4}
+        style = {"color": PROCESSES[process], "ls": RESCAPS[rescap], "lw": 1.1, "marker": ".", "ms": 4}
         # the integer codes of 15 lines coincide: each line is lifted by less than 0.2 code
-        lift = 0.08 * (list(PROCESSES).index(process) - 2) + 0.025 * (list(SUPPLIES).index(vdd) - 1)
+        lift = 0.08 * (list(PROCESSES).index(process) - 2) + 0.025 * (list(RESCAPS).index(rescap) - 1)
         left.plot(temp, [row["code"] + lift for row in rows], drawstyle="steps-mid", **style)
         right.plot(temp, [row["s21_3g_db"] for row in rows], **style)
     right.axhline(S21_MIN_DB, color="tab:red", lw=1.6, ls="--")
@@ -474,10 +482,10 @@ def draw_sweeps(data, run):
         axis.grid(True, lw=0.4, color="0.8")
     handles = [plt.Line2D([], [], color=colour, lw=1.4, label=process) for process, colour in PROCESSES.items()
                if any(key[0] == process for key in lines)]
-    handles += [plt.Line2D([], [], color="0.3", ls=style, lw=1.1, label=f"{vdd:g} V") for vdd, style in SUPPLIES.items()
-                if any(key[1] == vdd for key in lines)]
+    handles += [plt.Line2D([], [], color="0.3", ls=style, lw=1.1, label=f"res/cap {rescap}") for rescap, style in RESCAPS.items()
+                if any(key[1] == rescap for key in lines)]
     left.legend(handles=handles, fontsize=7, ncol=2, loc="best")
-    fig.suptitle("Calibrated code and trimmed S21 at 3 GHz against temperature (model)", fontsize=10)
+    fig.suptitle(f"Calibrated code and trimmed S21 at 3 GHz against temperature at {SWEEP_SUPPLY:g} V (model)", fontsize=10)
     footnote(fig, run, "model", data["source"])
     fig.tight_layout(rect=(0, 0.045, 1, 1))
     return fig

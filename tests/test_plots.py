@@ -13,8 +13,8 @@ spec = importlib.util.spec_from_file_location("plots", SCRIPT)
 plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
-HEADER = "process,vdd,temp,code,code_continuous,s21_3g_db,nf_3g_db,note"
-ROWS = ["tt,1.8,-40,12,12.4,14.9,2.1,", "tt,1.8,27,11,11.6,14.6,2.5,typical", "ss,1.62,105,11,11.2,12.8,3.7,slow hot"]
+HEADER = "process,rescap,vdd,temp,code,code_continuous,s21_3g_db,nf_3g_db,note"
+ROWS = ["tt,typical,1.8,-40,12,12.4,14.9,2.1,", "tt,typical,1.8,27,11,11.6,14.6,2.5,typical", "ss,high,1.62,105,11,11.2,12.8,3.7,slow hot"]
 
 
 def table(tmp_path, header=HEADER, rows=ROWS):
@@ -29,12 +29,20 @@ def test_sweeps_good(tmp_path):
     rows = plots.read_sweeps(table(tmp_path))
     assert len(rows) == 3
     assert rows[2]["process"] == "ss" and rows[2]["vdd"] == 1.62 and rows[2]["code"] == 11
-    assert rows[1]["note"] == "typical"
+    assert rows[2]["rescap"] == "high" and rows[1]["note"] == "typical"
+
+
+def test_sweeps_res_cap_named_and_points_once(tmp_path):
+    with pytest.raises(MeasurementError, match="rescap 'nokit' is not one of"):
+        plots.read_sweeps(table(tmp_path, rows=[ROWS[0].replace("typical", "nokit")]))
+    plots.read_sweeps(table(tmp_path, rows=[ROWS[0], ROWS[0].replace("typical", "high")]))
+    with pytest.raises(MeasurementError, match="repeats tt, res/cap typical"):
+        plots.read_sweeps(table(tmp_path, rows=[ROWS[0], ROWS[0]]))
 
 
 def test_sweeps_missing_column(tmp_path):
     header = HEADER.replace("code_continuous,", "")
-    rows = [",".join(row.split(",")[:4] + row.split(",")[5:]) for row in ROWS]
+    rows = [",".join(row.split(",")[:5] + row.split(",")[6:]) for row in ROWS]
     with pytest.raises(MeasurementError, match=r"sweeps\.csv: .*column code_continuous missing"):
         plots.read_sweeps(table(tmp_path, header, rows))
 
