@@ -5,13 +5,14 @@
 # wires its rows: each row rises into a channel above it, one metal2 trunk a
 # net, and metal3 lines at the edges join a net's trunks across rows.
 # Rows from the bottom: the 19 inner 5p73 units (one array, a dummy at each
-# end) beside the 1p41 array of RT and the bottom leg (dummies at its ends);
-# the quad's eight NMOS, each as four single fingers, and the two SWAP
-# inverters between kit taps; the quad's eight PMOS in one nwell.
-# The quad sits in four equal groups, one an output (VIP VIN VKP VKN), each
-# a copy of the first moved along the row: a straight and a crossed switch,
-# NMOS below PMOS, their output trunks on one track and one metal3 line a
-# group up to its port. Taps are taken at the unit heads apart from the
+# end); the quad's eight NMOS, each as four single fingers, and the two SWAP
+# inverters between kit taps; the quad's eight PMOS in one nwell. The 1p41
+# array of RT and the bottom leg (dummies at its ends) stands right of the
+# quad through both of its rows and rises into the top channel.
+# The quad sits in four equal groups, one for each output (VIP VIN VKP
+# VKN), each a copy of the first moved along the row: a straight and a
+# crossed switch, NMOS below PMOS, their output trunks on one track and one
+# metal3 line a group up to its port. Taps are taken at the unit heads apart from the
 # string's own current path, so wiring resistance does not enter k.
 # Units: um. Run by make from build/layout; writes ref_divider.mag and .gds.
 
@@ -242,31 +243,35 @@ req NKN   m1 [expr {[lindex $bi 19] - 1.5}] $yhi
 lassign [dict get $ri m1] m1a m1b m1c m1d
 req VSS m1 [expr {$oxi + $m1c - 0.115}] [expr {$oyi + $m1d - 0.05}]
 top_at [expr {$oyi + $l4 + 0.3}]
+set y [expr {[channel {VSS NKP_F NKN_F NKP NIP NIN NKN}] + 1.5}]
 
-# ---- row 1: RT and the bottom leg, 8 units of 1p41 l = 25.07 ----------------
+# ---- RT and the bottom leg, 8 units of 1p41 l = 25.07 -----------------------
 # Bar 1 is RT (VREF above, NKP below); bars 2-8 are RB1-RB7 in series, NKN
-# on bar 2's upper head, VSS from bar 8's lower head to the ring.
+# on bar 2's upper head, VSS from bar 8's lower head to the ring. Placed
+# beside the quad's rows; its lines wait for the top channel.
 
-set ro [gen sky130_fd_pr__res_high_po_1p41 l 25.07 nx 10 guard 1 viagr 100]
-lassign [dict get $ro li] k1 k2 k3 k4
-set oxo [expr {$oxi + $l3 + 3.0 - $k1}]
-set oyo [expr {$y - $k2}]
-place $ro $oxo $oyo XRO
-set bo [resbars $ro $oxo 10 1.41]
-for {set i 2} {$i < 8} {incr i} {
-    reslink $ro $oyo [lindex $bo $i] [lindex $bo [expr {$i + 1}]] [expr {$i % 2}]
+proc outer {x y} {
+    set ro [gen sky130_fd_pr__res_high_po_1p41 l 25.07 nx 10 guard 1 viagr 100]
+    lassign [dict get $ro li] k1 k2 k3 k4
+    set oxo [expr {$x - $k1}]
+    set oyo [expr {$y - $k2}]
+    place $ro $oxo $oyo XRO
+    set bo [resbars $ro $oxo 10 1.41]
+    for {set i 2} {$i < 8} {incr i} {
+        reslink $ro $oyo [lindex $bo $i] [lindex $bo [expr {$i + 1}]] [expr {$i % 2}]
+    }
+    restie $ro $oyo [lindex $bo 0] {1 0}
+    restie $ro $oyo [lindex $bo 9] {1 0}
+    restie $ro $oyo [lindex $bo 8] {0}
+    lassign [dict get $ro xpc] c1 c2 c3 c4
+    set r {}
+    lappend r [list VREF  m1 [lindex $bo 1] [expr {$oyo + $c4 - 0.1}]]
+    lappend r [list NKP_F st [lindex $bo 1] [expr {$oyo + $c2 + 0.35}]]
+    lappend r [list NKN_F m1 [lindex $bo 2] [expr {$oyo + $c4 - 0.1}]]
+    lassign [dict get $ro m1] m1a m1b m1c m1d
+    lappend r [list VSS m1 [expr {$oxo + $m1c - 0.115}] [expr {$oyo + $m1d - 0.05}]]
+    return [list $r [expr {$oyo + $k4 + 0.3}]]
 }
-restie $ro $oyo [lindex $bo 0] {1 0}
-restie $ro $oyo [lindex $bo 9] {1 0}
-restie $ro $oyo [lindex $bo 8] {0}
-lassign [dict get $ro xpc] c1 c2 c3 c4
-req VREF  m1 [lindex $bo 1] [expr {$oyo + $c4 - 0.1}]
-req NKP_F st [lindex $bo 1] [expr {$oyo + $c2 + 0.35}]
-req NKN_F m1 [lindex $bo 2] [expr {$oyo + $c4 - 0.1}]
-lassign [dict get $ro m1] m1a m1b m1c m1d
-req VSS m1 [expr {$oxo + $m1c - 0.115}] [expr {$oyo + $m1d - 0.05}]
-top_at [expr {$oyo + $k4 + 0.3}]
-set y [expr {[channel {VSS NKP_F NKN_F VREF NKP NIP NIN NKN}] + 1.5}]
 
 # ---- the quad's groups ------------------------------------------------------
 # group g: output, straight tap, crossed tap; straight switches conduct at
@@ -335,13 +340,16 @@ proc swapcells {x y} {
     top_at [expr {$y + 3.2}]
 }
 swapcells [expr {$xq + 4 * $gw + 2.0}] $y
+lassign [outer [expr {$xq + 4 * $gw + 2.0 + 3 * 0.46 + 2 * 1.38 + 3.0}] $y] RO rotop
 set outs {VIP VIN VKP VKN}
 set y [expr {[channel [list $outs SWB SWT VSS]] + 2.0}]
 
 # ---- row 3: quad PMOS, W = 20 in four fingers, one nwell --------------------
-# each group's straight and crossed device centred over its NMOS fingers
-
-set pw [expr {[lindex [dict get [gen $pfl w 5.0 l 0.35 nf 4 guard 1 topc 0 botc 1 viagr 100] li] 2] * 2.0}]
+# each group's straight and crossed device centred over its NMOS fingers;
+# the row raised to the 1p41 array's top, so the top channel takes both
+set pli [dict get [gen $pfl w 5.0 l 0.35 nf 4 guard 1 topc 0 botc 1 viagr 100] li]
+set pw [expr {[lindex $pli 2] - [lindex $pli 0]}]
+set y [expr {max($y, $rotop - 0.3 - ([lindex $pli 3] - [lindex $pli 1]))}]
 set g 0
 foreach grp $groups {
     lassign $grp out ts tc
@@ -351,6 +359,8 @@ foreach grp $groups {
     incr g
 }
 nwell_row
+foreach r $RO { lappend R $r }
+top_at $rotop
 set y [expr {[channel [list $outs SWB SWT VDD]] + 1.0}]
 set ytop $y
 
@@ -385,9 +395,10 @@ foreach n $outs {
 }
 
 # ---- edge lines: one metal3 line a net, joining its trunks ------------------
-# VREF and SWAP leave at the left edge, VDD and VSS at the right, all four
-# run up to the top edge, where every port is labelled in the schematic's
-# order from the left.
+# Inner joins run at the left edge, but NKN's current line at the right,
+# beside the 1p41 array. VREF and SWAP leave at the left edge, VDD and VSS
+# from their top trunks at the right; the port lines run up to the top edge,
+# where every port is labelled in the schematic's order from the left.
 
 set rows_of {}
 set xmax -1e9
@@ -409,33 +420,41 @@ foreach n [dict keys $rows_of] {
         if {$ty < $ylo} { set ylo $ty }
         if {$ty > $yhi} { set yhi $ty }
     }
-    lappend spans [list $n $ylo $yhi]
+    lappend spans [list $n $ylo $yhi [llength $ts]]
 }
-# inner nets share left tracks where their spans do not meet
-proc edgeline {n xe ylo yhi} {
+# a net's trunks (or its top trunk alone) out to a line at xe
+proc edgeline {n xe ylo yhi {only {}}} {
     foreach t [dict get $::rows_of $n] {
         lassign $t nn ty lo hi
+        if {$only ne "" && $ty != $only} continue
         rect metal2 [expr {min($xe, $lo) - 0.4}] [expr {$ty - 0.15}] [expr {max($xe, $hi) + 0.4}] [expr {$ty + 0.15}]
         via2 $xe $ty
     }
     rect metal3 [expr {$xe - 0.17}] [expr {$ylo - 0.5}] [expr {$xe + 0.17}] [expr {$yhi + 0.5}]
 }
+# inner lines share left tracks where their spans do not meet
 set tracks {}
 foreach sp [lsort -real -index 1 $spans] {
-    lassign $sp n ylo yhi
-    if {[lsearch -exact $ports $n] >= 0} continue
+    lassign $sp n ylo yhi nt
+    if {$n in {SWAP VREF NKN_F} || $nt < 2} continue
     set k 0
     while {$k < [llength $tracks] && [lindex $tracks $k] > $ylo - 1.5} { incr k }
     if {$k == [llength $tracks]} { lappend tracks $yhi } else { lset tracks $k $yhi }
     edgeline $n [expr {$X0 - 4.0 - 0.7 * $k}] $ylo $yhi
 }
 set kl [llength $tracks]
-foreach {n side k} [list SWAP L 0 VREF L 1 VDD R 0 VSS R 1] {
-    set sp [lsearch -inline -index 0 $spans $n]
-    lassign $sp nn ylo yhi
-    if {$side eq "L"} { set xe [expr {$X0 - 4.0 - 0.7 * ($kl + $k)}] } \
-    else              { set xe [expr {$xmax + 4.0 + 0.7 * $k}] }
-    edgeline $n $xe $ylo [expr {$ytop - 0.5}]
+set xr [expr {$xmax + 3.0}]
+lassign [lsearch -inline -index 0 $spans NKN_F] nn ylo yhi
+edgeline NKN_F $xr $ylo $yhi
+foreach {n side k} [list SWAP L 0 VREF L 1 VDD R 1 VSS R 2] {
+    lassign [lsearch -inline -index 0 $spans $n] nn ylo yhi
+    if {$side eq "L"} {
+        set xe [expr {$X0 - 4.0 - 0.7 * ($kl + $k)}]
+        edgeline $n $xe $ylo [expr {$ytop - 0.5}]
+    } else {
+        set xe [expr {$xr + 0.7 * $k}]
+        edgeline $n $xe $yhi [expr {$ytop - 0.5}] $yhi
+    }
     portlabel $n [expr {$xe - 0.17}] [expr {$ytop - 1.0}] [expr {$xe + 0.17}] $ytop
 }
 
