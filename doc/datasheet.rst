@@ -732,8 +732,7 @@ not built stands in ``signoff/pending``, which CI prints:
   registered without one (the host sets the word before raising OVR).
 - The model's want of a resistor and capacitor corner (doc/design_review.rst,
   W4), taken with the remaining leaves.
-- bias_gen, ref_divider, the comparator and the top are not drawn yet
-  (section 11).
+- bias_gen, the comparator and the top are not drawn yet (section 11).
 
 The trimmed spread is met at 1.41 dB (ff_cold +1.41 dB, ss_hot -1.36 dB)
 against 1.5 dB, with about a third of a code step of margin: a search one code
@@ -744,13 +743,13 @@ gate nothing, are printed by every sign-off run: input P1dB at 3 GHz is
 11. Layout and area
 -------------------
 
-stage1, stage2 and trim_dac are drawn in Magic by the scripts in ``layout/``
-(kit device generators and standard cells, straight wires) and extracted with
-capacitance only; every bench of the sign-off simulates their extracted
-netlists, with parallel fingers merged as the schematic splits them. stage2
-lies under the substrate marker, so that its ground stays the net VSS2 when
-the top is drawn. bias_gen, ref_divider and the comparator are not drawn yet
-and are simulated from their schematics; the top is not drawn, and its routes,
+stage1, stage2, trim_dac and ref_divider are drawn in Magic by the scripts in
+``layout/`` (kit device generators and standard cells, straight wires) and
+extracted with capacitance only; every bench of the sign-off simulates their
+extracted netlists, with parallel fingers merged as the schematic splits them.
+stage2 lies under the substrate marker, so that its ground stays the net VSS2
+when the top is drawn. bias_gen and the comparator are not drawn yet and are
+simulated from their schematics; the top is not drawn, and its routes,
 the plates of its MIMs and the substrate between its ground groups (300 ohm)
 carry estimates.
 
@@ -760,7 +759,7 @@ carry estimates.
 
    * - Leaf
      - Area
-     - Own row, extracted, over tt, ss_hot, ff_cold (``signoff run signoff/LEAF.toml``, revision 91fbc37 for stage1 and stage2, 62e9530 for trim_dac)
+     - Own row, extracted, over tt, ss_hot, ff_cold (``signoff run signoff/LEAF.toml``, revision 91fbc37 for stage1 and stage2, 62e9530 for trim_dac, the revision that draws it for ref_divider)
    * - stage1
      - 2769 um2
      - gm_r RS 2.64 to 2.79, within 2.0-4.0
@@ -770,6 +769,9 @@ carry estimates.
    * - trim_dac
      - 23916 um2
      - INL 0.09 to 0.42, at most 0.5 LSB
+   * - ref_divider
+     - 8637 um2
+     - k within 1.7e-5 % of 19/7 at SWAP 0 and 1, at most 0.2 %
 
 The drawn core is 0.032 mm2 without the inductors, the top's MIMs and its
 decoupling (8400 um2 of MOS gate). Each leaf is DRC-clean in KLayout's and
@@ -777,8 +779,15 @@ Magic's rules and matches its schematic in Netgen (signoff/LEAF.toml). In
 trim_dac, each bit's current step against bit 0's is 1.998, 3.984, 7.918 and
 15.64 at ss_hot (dac_inl in trim_dac's sign-off run of revision eb710a4; the
 DAC's units are unchanged since), within 2.2 % of 2, 4, 8 and 16 at
-its three corners. The picture is rendered from the GDS of ``make layout``
-at one scale by ``doc/plots.py``; doc/layout_stage1.png, layout_stage2.png
-and layout_trim_dac.png show each leaf alone.
+its three corners. In ref_divider, extracted, dV = VIP - VIN is 54.12 to
+54.26 mV, the outputs' common mode 0.995 V and the string current 18.4 to
+26.0 uA over tt, ss_hot and ff_cold, and k is 19/7 at SWAP 0 and 1 with both
+steps' signs flipped by SWAP (ref_divider_k in its sign-off run); the cal
+bench at tt finds the same code (11, 26 cycles, residual -2.87 mV) with the
+drawn divider as with its schematic. The picture is rendered from the GDS of
+``make layout`` at one scale by ``doc/plots.py``; doc/layout_stage1.png, layout_stage2.png,
+layout_trim_dac.png and layout_ref_divider.png show each leaf alone. The
+core's area and picture do not take in ref_divider yet (8637 um2, drawn
+since: ``signoff run signoff/ref_divider.toml``).
 
 .. image:: layout_core.png

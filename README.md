@@ -36,9 +36,9 @@ supplies (VDD1 for stage 1, VDD2 for stage 2, VDDA for the bias and logic) and
 three grounds (VSSLS for LS's return alone, VSS2 for stage 2, VSSA for the
 rest), each on pins of its own, with a damped MOS decoupling capacitor a
 supply. The state machine is `rtl/sar_fsm.sv`; in ngspice it runs in Icarus through
-d_cosim, with kit buffers on every digital line. stage1, stage2 and trim_dac
-are drawn in Magic (section 5); bias_gen, ref_divider and the comparator are
-not drawn yet and are simulated from their schematics.
+d_cosim, with kit buffers on every digital line. stage1, stage2, trim_dac
+and ref_divider are drawn in Magic (section 5); bias_gen and the comparator
+are not drawn yet and are simulated from their schematics.
 
 ## 2. Results
 
@@ -48,8 +48,8 @@ tables to `build/signoff/pelwideband/spec/table.md` and `values.csv`); the
 datasheet, doc/datasheet.rst, gives them in full. In that run stage1, stage2
 and trim_dac are their extracted layouts (capacitance only, parallel fingers
 merged as the schematic splits them by `make extracted`), and bias_gen,
-ref_divider and the comparator their schematics, since they are not drawn
-yet; signoff's table therefore marks every row of the IP "measured on the
+ref_divider and the comparator their schematics, since they were not drawn
+then; signoff's table therefore marks every row of the IP "measured on the
 schematic", which here means that the bench's netlist holds at least one leaf
 that is not drawn.
 
@@ -59,9 +59,9 @@ four planted faults are caught. Its verdict read SIGNOFF FAIL for one reason
 alone: the goal still stood in `signoff/pending`, and signoff fails a pending
 row under which nothing fails. The next commit removed that row and changes
 no circuit. stage1, stage2 and trim_dac each reach SIGNOFF PASS in their own
-configurations. What is not built yet (three leaves undrawn, the assembled
-top, the model's resistor corner) is listed in `signoff/pending`, outside
-signoff's rows.
+configurations, and so does ref_divider, drawn since. What is not built yet
+(two leaves undrawn, the assembled top, the model's resistor corner) is
+listed in `signoff/pending`, outside signoff's rows.
 
 `.ci/run` on a clean clone of b75df6d, with an empty HOME, passed in 20 min on
 8 cores: 329 tests, SIGNOFF PASS for pelwideband with the same figures (the
@@ -197,9 +197,9 @@ the sweep's best, which the 2-LSB row allows.
 
 ## 5. Layout
 
-stage1, stage2 and trim_dac are drawn by short Magic scripts in `layout/`,
-which place the kit's device generators and standard cells and join them with
-straight wires. `make layout` writes `build/layout/LEAF.gds`. Each drawn leaf
+stage1, stage2, trim_dac and ref_divider are drawn by short Magic scripts in
+`layout/`, which place the kit's device generators and standard cells and join
+them with straight wires. `make layout` writes `build/layout/LEAF.gds`. Each drawn leaf
 has a configuration of its own, `signoff/LEAF.toml` (kind analog, tt, ss_hot and
 ff_cold), which requires zero DRC errors in KLayout's and Magic's rules, an
 LVS match and one row on the leaf alone, simulated on its extracted netlist.
@@ -209,16 +209,19 @@ LVS match and one row on the leaf alone, simulated on its extracted netlist.
 | stage1 | M1 in groups of 12 fingers with the replica halves about the centre, dummies and one guard ring, metal1 on M1's stripes only where strapped; RL and RS interleaved in one array; MT and RB1 beside | 2769 um2 | gm_r RS 2.64 to 2.79, within 2.0-4.0 |
 | stage2 | M2 and M3 as one cascode array with dummies and a guard ring; RD in one array; CD, CC2 and RB2 beside; the whole cell under the substrate marker, so that VSS2 stays its own net in the top | 5319 um2 | S21 at 3 GHz 7.15 to 8.46 dB, at least 3.8 dB |
 | trim_dac | DAC units in one common-centroid array; bank with the servo's folds, mirrors, MB1 and the servo's pair together; the string in one array; MIMs at the edge | 23916 um2 | INL 0.09 to 0.42 LSB, at most 0.5 LSB |
+| ref_divider | the 19 inner units in one array with end dummies, RT and the bottom leg in a second; taps taken at the unit heads apart from the string's current; the swap quad in four equal groups, one for each output, NMOS in one row, PMOS in one nwell; the SWAP inverters as kit cells between taps | 8637 um2 | k within 1.7e-5 % of 19/7 at SWAP 0 and 1, at most 0.2 % |
 
 The drawn core is 0.032 mm2 without the inductors, the top's MIMs and the
 decoupling (8400 um2 of MOS gate, not drawn yet). The figures of
 the table are from the leaves' sign-off runs, of revision 91fbc37 for stage1
-and stage2 and of the revision that adds the MB1 servo for trim_dac. The
-pictures below are rendered from the GDS by `layout/render.py`.
+and stage2, of the revision that adds the MB1 servo for trim_dac, and of the
+revision that draws ref_divider; the core's area does not count ref_divider
+yet. The pictures below are rendered from the GDS by `layout/render.py`.
 
 ![stage1](doc/layout_stage1.png)
 ![stage2](doc/layout_stage2.png)
 ![trim_dac](doc/layout_trim_dac.png)
+![ref_divider](doc/layout_ref_divider.png)
 
 ## 6. Tools
 
