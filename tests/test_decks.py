@@ -75,6 +75,41 @@ def test_dac_inl_short_sweep_fails(tmp_path):
     assert "bit1_ratio" not in spice.values((tmp_path / "dac_inl.log").read_text())
 
 
+# ---- ref_divider_k: taps of known steps in place of the divider --------------
+
+def divider_deck(k, flip_k=True, dv=0.054):
+    """Taps about 1.0 V with steps dv and k dv; SWAP flips the dV step, and the k step with it unless flip_k is off."""
+    sk = "(1 - 2*v(nsw))" if flip_k else "1"
+    return (f"ref_divider_k measurement on taps of known steps\n"
+            f"VREF vref 0 1.2\nRREF vref 0 60k\nVNSW nsw 0 0\nBSW swap 0 V={{1.8*v(nsw)}}\n"
+            f"BIP vip 0 V={{1.0 + {dv / 2!r}*(1 - 2*v(nsw))}}\nBIN vin 0 V={{1.0 - {dv / 2!r}*(1 - 2*v(nsw))}}\n"
+            f"BKP vkp 0 V={{1.0 + {k * dv / 2!r}*{sk}}}\nBKN vkn 0 V={{1.0 - {k * dv / 2!r}*{sk}}}\n"
+            f"{control('ref_divider_k')}\n.end\n")
+
+
+@pytest.mark.parametrize("k, err", [(19 / 7, 0.0), (3.0, 100 * (3 * 7 / 19 - 1)), (18 / 7, 100 * (1 - 18 / 19))])
+def test_ref_divider_k_known_steps(k, err, tmp_path):
+    require_ngspice()
+    figures = spice.values(spice.run(divider_deck(k), tmp_path, "ref_divider_k"))
+    assert figures["k_err_pct"] == pytest.approx(err, abs=1e-4)
+    assert figures["k_swap0"] == pytest.approx(k, rel=1e-5)
+    assert figures["k_swap1"] == pytest.approx(k, rel=1e-5)
+    assert figures["signs_ok"] == 1
+    assert figures["dv_mv"] == pytest.approx(54.0, rel=1e-5)
+    assert figures["dv_swap1_mv"] == pytest.approx(-54.0, rel=1e-5)
+    assert figures["dvk_mv"] == pytest.approx(54.0 * k, rel=1e-5)
+    assert figures["vcm"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["istring_ua"] == pytest.approx(20.0, rel=1e-5)      # 1.2 V / 60 kohm
+
+
+def test_ref_divider_k_unswapped_step_fails(tmp_path):
+    # a quad that leaves VKP/VKN straight at SWAP = 1 keeps the magnitude but not the sign
+    require_ngspice()
+    figures = spice.values(spice.run(divider_deck(19 / 7, flip_k=False), tmp_path, "ref_divider_k"))
+    assert figures["signs_ok"] == 0
+    assert figures["k_err_pct"] == 100
+
+
 # ---- paths with spaces ----------------------------------------------------------
 
 DIVIDER = """* cells of a test run
