@@ -49,8 +49,8 @@ tables to `build/signoff/pelwideband/spec/table.md` and `values.csv`); the
 datasheet, doc/datasheet.rst, gives them in full. In that run stage1, stage2
 and trim_dac are their extracted layouts (capacitance only, parallel fingers
 merged as the schematic splits them by `make extracted`), and bias_gen,
-ref_divider and the comparator their schematics, since they are not drawn
-yet; signoff's table therefore marks every row of the IP "measured on the
+ref_divider and the comparator their schematics, since they were not drawn
+then; signoff's table therefore marks every row of the IP "measured on the
 schematic", which here means that the bench's netlist holds at least one leaf
 that is not drawn.
 
