@@ -39,9 +39,11 @@ $(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
 extracted: $(LAYOUTS:%=$(BUILD)/merged/%.spice)
 
 COUPLING_stage1 := D1 S1
+# a leaf whose configuration simulates its merged netlist extracts Magic's here
+EXTRACT_comparator := -D netlist=
 
 $(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds blocks/%.spice pelwideband/merge.py
-	signoff extract "signoff/$*.toml" $* >"$(BUILD)/layout/$*.extract.log" 2>&1 || { tail -20 "$(BUILD)/layout/$*.extract.log"; exit 1; }
+	signoff extract "signoff/$*.toml" $* $(EXTRACT_$*) >"$(BUILD)/layout/$*.extract.log" 2>&1 || { tail -20 "$(BUILD)/layout/$*.extract.log"; exit 1; }
 	$(PYTHON) -m pelwideband.merge "$(BUILD)/extracted/$*.spice" "blocks/$*.spice" "$@" $(COUPLING_$*)
 
 # test: measurement and logic tests with pytest (about 2 min)

@@ -744,12 +744,13 @@ gate nothing, are printed by every sign-off run: input P1dB at 3 GHz is
 11. Layout and area
 -------------------
 
-stage1, stage2 and trim_dac are drawn in Magic by the scripts in ``layout/``
-(kit device generators and standard cells, straight wires) and extracted with
-capacitance only; every bench of the sign-off simulates their extracted
-netlists, with parallel fingers merged as the schematic splits them. stage2
+stage1, stage2, trim_dac and the comparator are drawn in Magic by the scripts
+in ``layout/`` (kit device generators and standard cells, straight wires) and
+extracted with capacitance only; every bench of the sign-off simulates their
+extracted netlists, with parallel fingers merged as the schematic splits them
+(the comparator since the sign-off run of section 6). stage2
 lies under the substrate marker, so that its ground stays the net VSS2 when
-the top is drawn. bias_gen, ref_divider and the comparator are not drawn yet
+the top is drawn. bias_gen and ref_divider are not drawn yet
 and are simulated from their schematics; the top is not drawn, and its routes,
 the plates of its MIMs and the substrate between its ground groups (300 ohm)
 carry estimates.
@@ -760,7 +761,7 @@ carry estimates.
 
    * - Leaf
      - Area
-     - Own row, extracted, over tt, ss_hot, ff_cold (``signoff run signoff/LEAF.toml``, revision 91fbc37 for stage1 and stage2, 62e9530 for trim_dac)
+     - Own row, extracted, over tt, ss_hot, ff_cold (``signoff run signoff/LEAF.toml``, revision 91fbc37 for stage1 and stage2, 62e9530 for trim_dac; the comparator's row is a mismatch sigma, run at tt)
    * - stage1
      - 2769 um2
      - gm_r RS 2.64 to 2.79, within 2.0-4.0
@@ -770,15 +771,32 @@ carry estimates.
    * - trim_dac
      - 23916 um2
      - INL 0.09 to 0.42, at most 0.5 LSB
+   * - comparator
+     - 87048 um2
+     - Offset sigma 0.80 mV over 10 samples at tt (merged extraction), at most 1.5 mV
 
-The drawn core is 0.032 mm2 without the inductors, the top's MIMs and its
-decoupling (8400 um2 of MOS gate). Each leaf is DRC-clean in KLayout's and
+stage1, stage2 and trim_dac are 0.032 mm2 without the inductors, the top's
+MIMs and its decoupling (8400 um2 of MOS gate); the comparator adds
+0.087 mm2, about 60 % of it its row of resistors. The comparator's input
+pairs are ABBA with end dummies, each in an isolated p-well (deep n-well,
+n-well ring and n-tap on VDD, p-tap ring on its tail); its 12 degeneration
+units and its 14 load units are each one array, interleaved about a centre
+dummy so that every leg shares the array's centroid; its sinks are one array
+of 10/8 um fingers, a quarter of each device in each of four rows, mirrored
+row to row. On its merged extraction, cmpoff at tt reads an offset of
+-0.61 mV, 220.8 uA and a decision time of 40.3 ns (schematic: -0.64 mV,
+220.8 uA, 30.75 ns), at ss_hot -0.43 mV, 165.9 uA and 53.2 ns, at ff_cold
+-1.01 mV, 294.1 uA and 32.1 ns (``signoff sim signoff/comparator.toml cmpoff
+--samples 0``), and cal at tt ends as on the schematic (code 11, 26
+cycles, 1 LSB below the sweep's best, 26.3 mW); the comparator's offset row
+of section 6 (30 samples) was run on its schematic. Each leaf is DRC-clean in KLayout's and
 Magic's rules and matches its schematic in Netgen (signoff/LEAF.toml). In
 trim_dac, each bit's current step against bit 0's is 1.998, 3.984, 7.918 and
 15.64 at ss_hot (dac_inl in trim_dac's sign-off run of revision eb710a4; the
 DAC's units are unchanged since), within 2.2 % of 2, 4, 8 and 16 at
 its three corners. The picture is rendered from the GDS of ``make layout``
-at one scale by ``doc/plots.py``; doc/layout_stage1.png, layout_stage2.png
-and layout_trim_dac.png show each leaf alone.
+at one scale by ``doc/plots.py``, from before the comparator was drawn;
+doc/layout_stage1.png, layout_stage2.png, layout_trim_dac.png and
+layout_comparator.png show each leaf alone.
 
 .. image:: layout_core.png

@@ -56,7 +56,7 @@ PROCESSES = {"tt": "black", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:orange
 SUPPLIES = {1.62: "--", 1.8: "-", 1.98: ":"}
 TEMPS = (-40.0, 105.0)
 
-LEAVES = ("stage1", "stage2", "trim_dac")
+LEAVES = ("stage1", "stage2", "trim_dac", "comparator")
 UM_PER_PX = 0.25                  # rendering scale, the same for every leaf
 GAP_UM = 15.0                     # space between the leaves in the picture
 

@@ -5,7 +5,8 @@
 # channel above it (metal1 lines to one metal2 trunk a net), and metal3 lines
 # at the left edge join a net's trunks across channels. Rows from the bottom:
 #   channel 0   the resistors' bottom heads come down into it
-#   row 1       every resistor, arrays of vertical bars side by side
+#   row 1       every resistor, arrays of vertical bars side by side; the
+#               sinks' short ones stacked in one column at the right
 #   channel 1   the resistors' top heads
 #   row 2       stages 2-5, M6 and the kit buffer between kit taps, close
 #               to the loads of their nodes
@@ -284,11 +285,68 @@ foreach c [split "ABCECE-ABBEAC" ""] { lappend bars [expr {$c eq "-" ? "D" : $le
 lappend bars D
 set x [resarray $x $r56 5.73 220.87 $bars]
 set x [resarray $x $r07 0.69 227.98 {{nb VDD}}]
-set x [resarray $x $r56 5.73 13.41 {D {smtr VSS} {smtk VSS} D}]
-set x [resarray $x $r56 5.73 20.76 {{smt2 VSS}}]
-set x [resarray $x $r56 5.73 28.1 {{smt3 VSS}}]
-set x [resarray $x $r56 5.73 42.79 {{smt4 VSS}}]
-set x [resarray $x $r56 5.73 86.88 {D {smb0 VSS} {sm6 VSS} D}]
+
+# The sinks' resistors, every one VSS at its bottom head, stacked in one
+# column and right-aligned, the largest currents lowest: each {length
+# {top-head nets}}; D a dummy. The lowest array's bottom heads come down
+# into channel 0; above it, bottom heads join their ring's metal1 side in
+# metal1, and one 2 um metal1 line outside the rings joins the rings down to
+# channel 0. Top heads rise in metal3 over the arrays above them (at the
+# x offsets given), the top array's in metal1.
+proc rescolumn {x specs} {
+    global YR RT RB
+    set y $YR
+    set xr {}
+    set k 0
+    foreach sp $specs {
+        lassign $sp l tops offs
+        set n [llength $tops]
+        set d [gen sky130_fd_pr__res_high_po_5p73 l $l nx $n guard 1 viagr 100]
+        lassign [dict get $d li] l1 l2 l3 l4
+        lassign [dict get $d res] r1 r2 r3 r4
+        lassign [dict get $d xpc] c1 c2 c3 c4
+        lassign [dict get $d m1] m1a m1b m1c m1d
+        if {$xr eq ""} { set xr [expr {$x - $l1 + $l3}] }
+        set ox [expr {$xr - $l3}]
+        set oy [expr {$y - $l2}]
+        place $d $ox $oy XRC$k
+        set q [expr {$n > 1 ? ($r3 - $r1 - 5.73) / ($n - 1.0) : 0.0}]
+        set last [expr {$k == [llength $specs] - 1}]
+        for {set i 0} {$i < $n} {incr i} {
+            set xb [expr {$ox + $r1 + 2.865 + $i * $q}]
+            set nt [lindex $tops $i]
+            if {$nt eq "D"} {
+                # dummy: top head to the ring in li
+                rect locali [expr {$xb - 0.5}] [expr {$oy + $c4 - 0.3}] [expr {$xb + 0.5}] [expr {$oy + $l4 - 0.05}]
+            } elseif {$last} {
+                lappend RT [list $nt m1 $xb [expr {$oy + $c4 - 0.1}]]
+            } else {
+                lappend RT [list $nt st [expr {$xb + [lindex $offs $i]}] [expr {$oy + $c4 - 0.35}]]
+            }
+            if {$k == 0} { lappend RB [list VSS m1 $xb [expr {$oy + $c2 + 0.1}]] }
+        }
+        if {$k > 0} {
+            rect metal1 [expr {$ox + $r1 + 0.3}] [expr {$oy + $c2 + 0.2}] [expr {$ox + $m1c}] [expr {$oy + $c2 + 0.8}]
+        }
+        # the ring's side out to the column's VSS line
+        rect metal1 [expr {$ox + $m1c - 0.3}] [expr {$oy + $l2 + 0.5}] [expr {$ox + $m1c + 0.6}] [expr {$oy + $l4 - 0.5}]
+        set xv [expr {$ox + $m1c + 0.6}]
+        if {$k == 0} { set yv0 [expr {$oy + $l2 + 0.5}] }
+        set yv1 [expr {$oy + $l4 - 0.5}]
+        set y [expr {$oy + $l4 + 1.5}]
+        top_at [expr {$oy + $l4 + 0.3}]
+        incr k
+    }
+    rect metal1 $xv $yv0 [expr {$xv + 2.0}] $yv1
+    foreach dx {0.3 1.0 1.7} { lappend RB [list VSS m1 [expr {$xv + $dx}] [expr {$yv0 + 0.1}]] }
+    return [expr {$xv + 2.0 + 1.5}]
+}
+set x [rescolumn $x {
+    {13.41 {D smtr smtk D} {0 0 0 0}}
+    {20.76 {smt2} {-2.0}}
+    {28.1  {smt3} {0}}
+    {42.79 {smt4} {2.0}}
+    {86.88 {D smb0 sm6 D} {0 0 0 0}} }]
 
 # channel 0 under the row, channel 1 over it
 set restop $rowtop

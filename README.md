@@ -36,8 +36,8 @@ supplies (VDD1 for stage 1, VDD2 for stage 2, VDDA for the bias and logic) and
 three grounds (VSSLS for LS's return alone, VSS2 for stage 2, VSSA for the
 rest), each on pins of its own, with a damped MOS decoupling capacitor a
 supply. The state machine is `rtl/sar_fsm.sv`; in ngspice it runs in Icarus through
-d_cosim, with kit buffers on every digital line. stage1, stage2 and trim_dac
-are drawn in Magic (section 5); bias_gen, ref_divider and the comparator are
+d_cosim, with kit buffers on every digital line. stage1, stage2, trim_dac and
+the comparator are drawn in Magic (section 5); bias_gen and ref_divider are
 not drawn yet and are simulated from their schematics.
 
 ## 2. Results
@@ -59,9 +59,12 @@ four planted faults are caught. Its verdict read SIGNOFF FAIL for one reason
 alone: the goal still stood in `signoff/pending`, and signoff fails a pending
 row under which nothing fails. The next commit removed that row and changes
 no circuit. stage1, stage2 and trim_dac each reach SIGNOFF PASS in their own
-configurations. What is not built yet (three leaves undrawn, the assembled
-top, the model's resistor corner) is listed in `signoff/pending`, outside
-signoff's rows.
+configurations. The comparator was drawn after that run and reaches SIGNOFF
+PASS in its own; pelwideband.toml now simulates its merged extraction, on
+which cmpoff and cal at tt are given in section 5, and the whole sign-off has
+not been run again since. What is not built yet (two leaves undrawn, the
+assembled top, the model's resistor corner) is listed in `signoff/pending`,
+outside signoff's rows.
 
 `.ci/run` on a clean clone of b75df6d, with an empty HOME, passed in 20 min on
 8 cores: 329 tests, SIGNOFF PASS for pelwideband with the same figures (the
@@ -197,7 +200,7 @@ the sweep's best, which the 2-LSB row allows.
 
 ## 5. Layout
 
-stage1, stage2 and trim_dac are drawn by short Magic scripts in `layout/`,
+stage1, stage2, trim_dac and the comparator are drawn by short Magic scripts in `layout/`,
 which place the kit's device generators and standard cells and join them with
 straight wires. `make layout` writes `build/layout/LEAF.gds`. Each drawn leaf
 has a configuration of its own, `signoff/LEAF.toml` (kind analog, tt, ss_hot and
@@ -209,16 +212,30 @@ LVS match and one row on the leaf alone, simulated on its extracted netlist.
 | stage1 | M1 in groups of 12 fingers with the replica halves about the centre, dummies and one guard ring, metal1 on M1's stripes only where strapped; RL and RS interleaved in one array; MT and RB1 beside | 2769 um2 | gm_r RS 2.64 to 2.79, within 2.0-4.0 |
 | stage2 | M2 and M3 as one cascode array with dummies and a guard ring; RD in one array; CD, CC2 and RB2 beside; the whole cell under the substrate marker, so that VSS2 stays its own net in the top | 5319 um2 | S21 at 3 GHz 7.15 to 8.46 dB, at least 3.8 dB |
 | trim_dac | DAC units in one common-centroid array; bank with the servo's folds, mirrors, MB1 and the servo's pair together; the string in one array; MIMs at the edge | 23916 um2 | INL 0.09 to 0.42 LSB, at most 0.5 LSB |
+| comparator | every resistor in one row of arrays (the 12 RS units and the 14 RL1 units each interleaved about a centre dummy, every leg on the array's centroid; end dummies; the sinks' short resistors stacked in one column); stages 2-5 and the kit buffer over them, next to their loads; each input pair ABBA with end dummies in its own isolated p-well (deep n-well, n-well ring and n-tap on VDD, p-tap ring on its tail); the sinks as one array of 10/8 um fingers, a quarter of each device a row, the order mirrored row to row | 87048 um2 | offset sigma 0.80 mV over 10 samples at tt, at most 1.5 mV |
 
-The drawn core is 0.032 mm2 without the inductors, the top's MIMs and the
-decoupling (8400 um2 of MOS gate, not drawn yet). The figures of
+stage1, stage2 and trim_dac are 0.032 mm2 without the inductors, the top's
+MIMs and the decoupling (8400 um2 of MOS gate, not drawn yet); the comparator
+adds 0.087 mm2, about 60 % of it its row of resistors. The figures of
 the table are from the leaves' sign-off runs, of revision 91fbc37 for stage1
-and stage2 and of the revision that adds the MB1 servo for trim_dac. The
+and stage2, of the revision that adds the MB1 servo for trim_dac, and of the
+revision that adds it for the comparator. The
 pictures below are rendered from the GDS by `layout/render.py`.
+
+The comparator's own run simulates its merged extraction (fingers merged as
+the schematic splits them, every capacitor kept), as pelwideband.toml does:
+finger by finger, one cmpoff run takes 4.6 min in place of 1.1. On that
+netlist cmpoff at tt (`signoff sim signoff/pelwideband.toml cmpoff --corner
+tt --samples 0`) reads an offset of -0.61 mV, 220.8 uA and a decision time of
+40.3 ns, against -0.64 mV, 220.8 uA and 30.75 ns on the schematic; the wiring
+on d1, e2, e3 and the output nets adds 3 to 5 ns each. cal at tt on it ends
+as on the schematic: code 11 after 26 cycles, 1 LSB below the sweep's best,
+28 cycles after the OVR exit, 26.3 mW.
 
 ![stage1](doc/layout_stage1.png)
 ![stage2](doc/layout_stage2.png)
 ![trim_dac](doc/layout_trim_dac.png)
+![comparator](doc/layout_comparator.png)
 
 ## 6. Tools
 
