@@ -772,22 +772,26 @@ carry estimates.
      - 23916 um2
      - INL 0.09 to 0.42, at most 0.5 LSB
    * - comparator
-     - 87048 um2
-     - Offset sigma 0.80 mV over 10 samples at tt (merged extraction), at most 1.5 mV
+     - 86665 um2
+     - Offset sigma 1.03 mV over 10 samples at tt (merged extraction), at most 1.5 mV
 
 stage1, stage2 and trim_dac are 0.032 mm2 without the inductors, the top's
 MIMs and its decoupling (8400 um2 of MOS gate); the comparator adds
 0.087 mm2, about 60 % of it its row of resistors. The comparator's input
 pairs are ABBA with end dummies, each in an isolated p-well (deep n-well,
-n-well ring and n-tap on VDD, p-tap ring on its tail); its 12 degeneration
+n-well ring and n-tap on VDD, p-tap ring on its tail), their sources fed
+from the gap between the wells so that every degeneration leg has the same
+wiring (the extraction holds no resistance, so this is drawn, not
+simulated); its 12 degeneration
 units and its 14 load units are each one array, interleaved about a centre
 dummy so that every leg shares the array's centroid; its sinks are one array
 of 10/8 um fingers, a quarter of each device in each of four rows, mirrored
 row to row. On its merged extraction, cmpoff at tt reads an offset of
--0.61 mV, 220.8 uA and a decision time of 40.3 ns (schematic: -0.64 mV,
-220.8 uA, 30.75 ns), at ss_hot -0.43 mV, 165.9 uA and 53.2 ns, at ff_cold
--1.01 mV, 294.1 uA and 32.1 ns (``signoff sim signoff/comparator.toml cmpoff
---samples 0``), and cal at tt ends as on the schematic (code 11, 26
+-0.57 mV, 220.8 uA and a decision time of 40.1 ns (schematic: -0.64 mV,
+220.8 uA, 30.75 ns), at ss_hot -0.41 mV, 165.9 uA and 53.1 ns (-0.46 mV,
+165.9 uA, 40.6 ns), at ff_cold -0.88 mV, 294.1 uA and 31.6 ns (-1.29 mV,
+294.1 uA, 25.3 ns; ``signoff sim signoff/comparator.toml cmpoff --samples 0``,
+with ``--schematic`` for the figures in brackets), and cal at tt ends as on the schematic (code 11, 26
 cycles, 1 LSB below the sweep's best, 26.3 mW); the comparator's offset row
 of section 6 (30 samples) was run on its schematic. Each leaf is DRC-clean in KLayout's and
 Magic's rules and matches its schematic in Netgen (signoff/LEAF.toml). In

@@ -10,12 +10,16 @@
 #   channel 1   the resistors' top heads
 #   row 2       stages 2-5, M6 and the kit buffer between kit taps, close
 #               to the loads of their nodes
-#   channel 2   row 2's nets from below, the pair gates from above
+#   channel 2   row 2's nets from below, the pairs' drains and sources
+#               from above; the sources also join their legs in channel 1
+#               by metal3 lines in the gap between the wells
 #   row 3       the two input pairs, ABBA with end dummies, each in an
 #               isolated p-well (deep n-well, n-well ring and n-tap on VDD,
 #               p-tap ring on the pair's tail)
+#   channel 3   the pair gates, the tails and VDD
 #   rows 4-7    the sinks, 10/8 um fingers: each device a quarter in each
-#               row, the order mirrored from row to row (common centroid)
+#               row, the order mirrored from row to row (common centroid),
+#               each row with its channel above it
 # Units: um. Run by make from build/layout; writes comparator.mag and .gds.
 
 set top comparator
@@ -96,11 +100,13 @@ proc place {d ox oy inst} {
 
 set R {}            ;# riser requests into the next channel: {net kind x y}
 set rowtop 0        ;# highest drawn y of the current row
-set T {}            ;# trunks: {net y xmin xmax}
+set T {}            ;# trunks: {net y xmin xmax width}
+array set WIDE {}   ;# trunk widths other than 0.3 um, for the next channel
 proc req {net kind x y} { lappend ::R [list $net $kind $x $y] }
 proc top_at {y} { if {$y > $::rowtop} { set ::rowtop $y } }
-# height of a channel of n trunks, from its lower edge to its upper edge
-proc chheight {n} { return [expr {1.0 + 0.6 * $n + 0.5}] }
+# height of a channel of n trunks, from its lower edge to its upper edge;
+# extra is what its wide trunks add
+proc chheight {n {extra 0.0}} { return [expr {1.0 + 0.6 * $n + 0.5 + $extra}] }
 
 # one metal2 trunk a net; every request runs to its trunk, from below or
 # from above. The channel starts 1 um over ybase (default: the row's top).
@@ -115,8 +121,12 @@ proc channel {{order {}} {ybase {}}} {
     }
     if {$ybase eq ""} { set ybase $rowtop }
     set y0 [expr {$ybase + 1.0}]
-    set i 0
-    foreach n $nets { set ty($n) [expr {$y0 + 0.4 + 0.6 * $i}]; incr i }
+    set yc [expr {$y0 + 0.25}]
+    foreach n $nets {
+        set tw($n) [expr {[info exists ::WIDE($n)] ? $::WIDE($n) : 0.3}]
+        set ty($n) [expr {$yc + $tw($n) / 2.0}]
+        set yc [expr {$ty($n) + $tw($n) / 2.0 + 0.3}]
+    }
     foreach n $nets { set lo($n) 1e9; set hi($n) -1e9 }
     # metal1 risers of different nets must not meet; those of one net meet
     # on the same line or not at all
@@ -151,9 +161,10 @@ proc channel {{order {}} {ybase {}}} {
                  rise3 $x $y $yt }
         }
     }
-    foreach n $nets { if {$hi($n) > -1e8} { lappend T [list $n $ty($n) $lo($n) $hi($n)] } }
+    foreach n $nets { if {$hi($n) > -1e8} { lappend T [list $n $ty($n) $lo($n) $hi($n) $tw($n)] } }
     set R {}
-    set rowtop [expr {$y0 + 0.6 * [llength $nets] + 0.5}]
+    array unset ::WIDE
+    set rowtop [expr {$yc + 0.25}]
     return $rowtop
 }
 
@@ -224,7 +235,7 @@ set X0 0.0          ;# left edge of the rows; edge lines sit left of it
 set RT {}           ;# requests of the top heads (channel 1)
 set RB {}           ;# requests of the bottom heads (channel 0)
 set NCH0 {VSS VDD tr tk}
-set YR [expr {[chheight [llength $NCH0]] + 1.0}]
+set YR [expr {[chheight [llength $NCH0] 3.4] + 1.0}]
 
 proc resarray {x dev w l bars} {
     global YR RT RB
@@ -351,6 +362,8 @@ set x [rescolumn $x {
 # channel 0 under the row, channel 1 over it
 set restop $rowtop
 set R $RB
+# the supplies' trunks 2 um wide: every load and sink current runs in them
+array set WIDE {VSS 2.0 VDD 2.0}
 channel $NCH0 -1.0
 set rowtop $restop
 set R $RT
@@ -446,7 +459,10 @@ proc pairwell {x y tail devs} {
     # p-tap ring on the tail, metal1 on both sides
     set rx1 [expr {$xd1 - 0.6}]; set rx2 [expr {$xd2 + 0.6}]
     set ry1 [expr {$y - 0.6}];   set ry2 [expr {$ytop + 0.6}]
-    # the p-well under the pair, inside the n-well ring
+    # the p-well under the pair, inside the n-well ring: Magic's sky130 tech
+    # takes the substrate as all but dnwell and isosub, so p-well over dnwell
+    # is a net of its own, named by the p-tap ring (read back from GDS, it
+    # grows from the taps and the diffusion, which lie within 0.8 um)
     set dn1 [expr {$rx1 - 1.85}]; set dn2 [expr {$rx2 + 1.85}]
     set dm1 [expr {$ry1 - 1.85}]; set dm2 [expr {$ry2 + 1.85}]
     rect pwell [expr {$dn1 + 1.03}] [expr {$dm1 + 1.03}] [expr {$dn2 - 1.03}] [expr {$dm2 - 1.03}]
@@ -479,6 +495,11 @@ set pr {{XMRPa 8 VRP d1p srp} {XMRNa 8 VRN d1n srn} {XMRNb 8 VRN d1n srn} {XMRPb
 set pk {{XMKPa 8 VKP d1n skp} {XMKNa 8 VKN d1p skn} {XMKNb 8 VKN d1p skn} {XMKPb 8 VKP d1n skp}}
 # the row stands 0.5 um right so that no stripe line meets a row 2 line
 set x [pairwell [expr {$X0 + 0.5}] $YP tr [list {XDR0 2} {*}$pr {XDR1 2}]]
+# the four source nets join their degeneration legs by metal3 lines in the
+# gap between the wells, the same length of trunk from there to each pair,
+# so that the wiring adds the same resistance to the R and the K legs
+set XJ [expr {$x + 3.225}]
+array set XJN [list srp [expr {$XJ - 1.05}] srn [expr {$XJ - 0.35}] skp [expr {$XJ + 0.35}] skn [expr {$XJ + 1.05}]]
 set x [pairwell [expr {$x + 6.3}] $YP tk [list {XDK0 2} {*}$pk {XDK1 2}]]
 set pairtop $rowtop
 
@@ -518,16 +539,29 @@ foreach t $T { dict lappend rows_of [lindex $t 0] $t }
 set spans {}
 foreach n [dict keys $rows_of] {
     set ts [dict get $rows_of $n]
+    if {[info exists XJN($n)]} {
+        # a source net: its trunks to its line in the wells' gap
+        set xj $XJN($n)
+        set ylo 1e9; set yhi -1e9
+        foreach t $ts {
+            lassign $t nn ty lo hi tw
+            rect metal2 [expr {min($lo, $xj) - 0.4}] [expr {$ty - $tw / 2.0}] [expr {max($hi, $xj) + 0.4}] [expr {$ty + $tw / 2.0}]
+            via2 $xj $ty
+            set ylo [expr {min($ylo, $ty)}]; set yhi [expr {max($yhi, $ty)}]
+        }
+        rect metal3 [expr {$xj - 0.17}] [expr {$ylo - 0.2}] [expr {$xj + 0.17}] [expr {$yhi + 0.2}]
+        continue
+    }
     if {[llength $ts] < 2 && [lsearch -exact $ports $n] < 0} {
-        lassign [lindex $ts 0] nn ty lo hi
-        rect metal2 [expr {$lo - 0.4}] [expr {$ty - 0.15}] [expr {$hi + 0.4}] [expr {$ty + 0.15}]
+        lassign [lindex $ts 0] nn ty lo hi tw
+        rect metal2 [expr {$lo - 0.4}] [expr {$ty - $tw / 2.0}] [expr {$hi + 0.4}] [expr {$ty + $tw / 2.0}]
         continue
     }
     set ylo 1e9; set yhi -1e9
     foreach t $ts {
-        set ty [lindex $t 1]
-        if {$ty < $ylo} { set ylo $ty }
-        if {$ty > $yhi} { set yhi $ty }
+        lassign $t nn ty lo hi tw
+        set ylo [expr {min($ylo, $ty - $tw / 2.0 + 0.15)}]
+        set yhi [expr {max($yhi, $ty + $tw / 2.0 - 0.15)}]
     }
     lappend spans [list $n $ylo $yhi]
 }
@@ -540,9 +574,11 @@ foreach sp [lsort -real -index 1 $spans] {
     if {$k == [llength $tracks]} { lappend tracks $yhi } else { lset tracks $k $yhi }
     set xe [expr {$X0 - 4.0 - 0.7 * $k}]
     foreach t [dict get $rows_of $n] {
-        lassign $t nn ty lo hi
-        rect metal2 [expr {$xe - 0.4}] [expr {$ty - 0.15}] [expr {$hi + 0.4}] [expr {$ty + 0.15}]
-        via2 $xe $ty
+        lassign $t nn ty lo hi tw
+        rect metal2 [expr {$xe - 0.4}] [expr {$ty - $tw / 2.0}] [expr {$hi + 0.4}] [expr {$ty + $tw / 2.0}]
+        # a via2 every 0.6 um across the trunk
+        set nv [expr {int(($tw - 0.3) / 0.6 + 1e-6) + 1}]
+        for {set v 0} {$v < $nv} {incr v} { via2 $xe [expr {$ty + ($v - ($nv - 1) / 2.0) * 0.6}] }
     }
     rect metal3 [expr {$xe - 0.17}] [expr {$ylo - 0.5}] [expr {$xe + 0.17}] [expr {$yhi + 0.5}]
     if {[lsearch -exact $ports $n] >= 0} { lappend labels [list $n $xe $ylo] }

@@ -212,7 +212,7 @@ LVS match and one row on the leaf alone, simulated on its extracted netlist.
 | stage1 | M1 in groups of 12 fingers with the replica halves about the centre, dummies and one guard ring, metal1 on M1's stripes only where strapped; RL and RS interleaved in one array; MT and RB1 beside | 2769 um2 | gm_r RS 2.64 to 2.79, within 2.0-4.0 |
 | stage2 | M2 and M3 as one cascode array with dummies and a guard ring; RD in one array; CD, CC2 and RB2 beside; the whole cell under the substrate marker, so that VSS2 stays its own net in the top | 5319 um2 | S21 at 3 GHz 7.15 to 8.46 dB, at least 3.8 dB |
 | trim_dac | DAC units in one common-centroid array; bank with the servo's folds, mirrors, MB1 and the servo's pair together; the string in one array; MIMs at the edge | 23916 um2 | INL 0.09 to 0.42 LSB, at most 0.5 LSB |
-| comparator | every resistor in one row of arrays (the 12 RS units and the 14 RL1 units each interleaved about a centre dummy, every leg on the array's centroid; end dummies; the sinks' short resistors stacked in one column); stages 2-5 and the kit buffer over them, next to their loads; each input pair ABBA with end dummies in its own isolated p-well (deep n-well, n-well ring and n-tap on VDD, p-tap ring on its tail); the sinks as one array of 10/8 um fingers, a quarter of each device a row, the order mirrored row to row | 87048 um2 | offset sigma 0.80 mV over 10 samples at tt, at most 1.5 mV |
+| comparator | every resistor in one row of arrays (the 12 RS units and the 14 RL1 units each interleaved about a centre dummy, every leg on the array's centroid; end dummies; the sinks' short resistors stacked in one column); stages 2-5 and the kit buffer over them, next to their loads; each input pair ABBA with end dummies in its own isolated p-well (deep n-well, n-well ring and n-tap on VDD, p-tap ring on its tail), its sources fed from the gap between the wells so that every degeneration leg has the same wiring; the sinks as one array of 10/8 um fingers, a quarter of each device a row, the order mirrored row to row | 86665 um2 | offset sigma 1.03 mV over 10 samples at tt, at most 1.5 mV |
 
 stage1, stage2 and trim_dac are 0.032 mm2 without the inductors, the top's
 MIMs and the decoupling (8400 um2 of MOS gate, not drawn yet); the comparator
@@ -226,8 +226,8 @@ The comparator's own run simulates its merged extraction (fingers merged as
 the schematic splits them, every capacitor kept), as pelwideband.toml does:
 finger by finger, one cmpoff run takes 4.6 min in place of 1.1. On that
 netlist cmpoff at tt (`signoff sim signoff/pelwideband.toml cmpoff --corner
-tt --samples 0`) reads an offset of -0.61 mV, 220.8 uA and a decision time of
-40.3 ns, against -0.64 mV, 220.8 uA and 30.75 ns on the schematic; the wiring
+tt --samples 0`) reads an offset of -0.57 mV, 220.8 uA and a decision time of
+40.1 ns, against -0.64 mV, 220.8 uA and 30.75 ns on the schematic; the wiring
 on d1, e2, e3 and the output nets adds 3 to 5 ns each. cal at tt on it ends
 as on the schematic: code 11 after 26 cycles, 1 LSB below the sweep's best,
 28 cycles after the OVR exit, 26.3 mW.
