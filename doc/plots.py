@@ -58,7 +58,7 @@ RESCAPS = {"low": ":", "typical": "-", "high": "--"}
 SWEEP_SUPPLY = 1.62                     # the plotted supply, where S21 is least
 TEMPS = (-40.0, 105.0)
 
-LEAVES = ("stage1", "stage2", "trim_dac", "bias_gen")
+LEAVES = ("stage1", "stage2", "trim_dac", "bias_gen", "ref_divider", "comparator")
 UM_PER_PX = 0.25                  # rendering scale, the same for every leaf
 GAP_UM = 15.0                     # space between the leaves in the picture
 

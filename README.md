@@ -219,6 +219,16 @@ and stage2, of the revision that adds the MB1 servo for trim_dac and of
 0ce0071 for bias_gen. The
 pictures below are rendered from the GDS by `layout/render.py`.
 
+The comparator's own run simulates its merged extraction (fingers merged as
+the schematic splits them, every capacitor kept), as pelwideband.toml does:
+finger by finger, one cmpoff run takes 4.6 min in place of 1.1. On that
+netlist cmpoff at tt (`signoff sim signoff/pelwideband.toml cmpoff --corner
+tt --samples 0`) reads an offset of -0.57 mV, 220.8 uA and a decision time of
+40.1 ns, against -0.64 mV, 220.8 uA and 30.75 ns on the schematic; the wiring
+on d1, e2, e3 and the output nets adds 3 to 5 ns each. cal at tt on it ends
+as on the schematic: code 11 after 26 cycles, 1 LSB below the sweep's best,
+28 cycles after the OVR exit, 26.3 mW.
+
 ![stage1](doc/layout_stage1.png)
 ![stage2](doc/layout_stage2.png)
 ![trim_dac](doc/layout_trim_dac.png)
