@@ -60,9 +60,11 @@ echo "offset_mv = $&offset_mv"
 echo "icc_ua = $&icc_ua"
 
 * 2 mV overdrive after 50 mV of the other sign, both directions
+* A 1 ns step ceiling: left to its default (the 0.1 ns print step) the
+* 23.5 us run takes four times as long, and tdec moves by 0.05 ns.
 alterparam vt = $&vrtrip
 reset
-tran 0.1n 23.5u 20.9u
+tran 0.1n 23.5u 20.9u 1n
 let vhalf = v(vdd)[0]/2
 meas tran trise when v(cmp)=$&vhalf rise=1 from=22u
 meas tran tfall when v(cmp)=$&vhalf fall=1 from=23u

@@ -455,30 +455,34 @@ OFF_GRID_TEMPS = (75.0, -20.0)
 OTHER_RESCAP = {"typical": "high", "high": "typical", "low": "typical"}
 
 
-def transistors(context, code, temp=None):
-    """{s21_db, s11_db, nf_db} at 3 GHz of the transistor IP at a fixed code: .sp and .noise."""
+def transistors(context, code, temp=None, noise=True):
+    """{s21_db, s11_db, nf_db} at 3 GHz of the transistor IP at a fixed code: .sp, and .noise unless `noise` is False."""
     label = "" if temp is None else f"_{temp:g}"
     network = bench.sparams(context, code, {"cal": code}, temp=temp, name=f"model_sp{label}")["cal"]
     figures = meas.band_figures(meas.forward(network, 2e9, 4e9))
     s11 = meas._at(network.f, meas._db(network.s[:, 0, 0]), FREQ)
-    freq, density = bench.noise_run(context, code, points=3, name=f"model_noise{label}", temp=temp)
-    nf = meas.noise_figure(freq, density)
-    return {"s21_db": figures["s21_3g_db"], "s11_db": float(s11), "nf_db": float(nf[np.argmin(np.abs(freq - FREQ))])}
+    found = {"s21_db": figures["s21_3g_db"], "s11_db": float(s11)}
+    if noise:
+        freq, density = bench.noise_run(context, code, points=3, name=f"model_noise{label}", temp=temp)
+        found["nf_db"] = float(meas.noise_figure(freq, density)[np.argmin(np.abs(freq - FREQ))])
+    return found
 
 
-def compare(model_fit, context, temp, vdd, code_temp=None, rescap=None):
+def compare(model_fit, context, temp, vdd, code_temp=None, rescap=None, noise=True):
     """(the model's prediction, its figures against the transistors), each at its own code: the model's search
     against the FSM's power-up search of the transistors at `temp` (and `rescap`, None: the fit's)."""
     code, _ = bench.calibrate(context, temp=code_temp)
     code_model, cstar = model_fit.code(temp, vdd, rescap)
     made = model_fit.predict(code_model, temp, vdd, rescap=rescap)
-    real = transistors(context, code, temp=code_temp)
-    return made, {"code": code, "code_model": code_model, "code_model_continuous": cstar,
-            "code_error_lsb": abs(code_model - code),
-            "s21_3g_db": real["s21_db"], "s21_3g_model_db": made["s21_db"],
-            "s21_3g_error_db": abs(made["s21_db"] - real["s21_db"]),
-            "s11_3g_db": real["s11_db"], "s11_3g_model_db": made["s11_db"],
-            "nf_3g_db": real["nf_db"], "nf_3g_model_db": made["nf_db"]}
+    real = transistors(context, code, temp=code_temp, noise=noise)
+    found = {"code": code, "code_model": code_model, "code_model_continuous": cstar,
+             "code_error_lsb": abs(code_model - code),
+             "s21_3g_db": real["s21_db"], "s21_3g_model_db": made["s21_db"],
+             "s21_3g_error_db": abs(made["s21_db"] - real["s21_db"]),
+             "s11_3g_db": real["s11_db"], "s11_3g_model_db": made["s11_db"]}
+    if noise:
+        found.update(nf_3g_db=real["nf_db"], nf_3g_model_db=made["nf_db"])
+    return made, found
 
 
 def at_rescap(context, rescap):
@@ -534,7 +538,7 @@ def run(context):
         checks.append((f"res_{other}", temp, at_rescap(context, other), other))
         for label, check_temp, check_context, rescap in checks:
             code_temp = None if check_temp == temp else check_temp
-            _, found = compare(model_fit, check_context, check_temp, context.vdd, code_temp=code_temp, rescap=rescap)
+            _, found = compare(model_fit, check_context, check_temp, context.vdd, code_temp=code_temp, rescap=rescap, noise=False)
             figures.update({f"{name}_{label}": found[name] for name in ("code", "code_model", "s21_3g_db", "s21_3g_model_db", "s21_3g_error_db")})
     return figures
 
