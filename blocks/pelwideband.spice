@@ -75,8 +75,7 @@ CPCOB RFOUT VSS2 55f
 RSUB2 VSSA VSS2 300
 
 * wire-load estimates of the routes between leaves, MIMs, inductors and pads;
-* the wiring inside stage1, stage2, trim_dac and ref_divider is in their
-* extracted netlists.
+* the wiring inside every leaf is in its extracted netlist.
 * About 0.1 fF/um for a 2 um upper-metal route, lengths from the drawn leaves
 * (stage1 ~80 x 32 um, stage2 ~94 x 40 um, trim_dac ~118 x 163 um).
 CWG1  G1   VSSA 15f ; LG pad to stage1, ~150 um
@@ -89,7 +88,7 @@ CWB1  VB1  VSSA 5f  ; trim_dac to stage1, ~50 um of narrow metal
 CWB2  VB2  VSSA 5f
 CWC2  VC2  VSSA 5f
 CWT   ITAIL VSSA 5f
-CWIP  VIP  VSSA 5f  ; ref_divider to stage1 and to the comparator, not drawn: port estimates
+CWIP  VIP  VSSA 5f  ; ref_divider to stage1 and the comparator: DC lines, estimates until the top is drawn
 CWIN  VIN  VSSA 5f
 CWKP  VKP  VSSA 5f
 CWKN  VKN  VSSA 5f

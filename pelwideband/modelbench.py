@@ -40,34 +40,42 @@ PASSIVES_DECK = bench.ROOT / "benches/model_passives.sp"
 PASSIVE_RECORD = ("passive_temp", "passive_vdd", "r_unit", "i0", "c_mim", "c_cd")
 
 
-def grid_records(log):
-    """[{name: value}] of the grid points in the order the deck prints them.
-
-    Each point opens with `grid_point = n` and must then print every name
-    of RECORD once, at the temperature, supply and code of grid_points().
-    """
+def _points(log, kind, names, count):
+    """[{name: value}] of a log whose points open with `KIND_point = n`, in order, each printing every one of
+    `names` once; a point out of order, a name printed twice or missing, or another count of points raises."""
     records, current = [], None
     for line in log.splitlines():
         match = spice.VALUE.match(line)
         if not match:
             continue
         name, value = match[1].lower(), float(match[2])
-        if name == "grid_point":
+        if name == f"{kind}_point":
             if int(value) != len(records):
-                raise MeasurementError(f"grid point {int(value)} printed out of order")
+                raise MeasurementError(f"{kind} point {int(value)} printed out of order")
             current = {}
             records.append(current)
-        elif current is not None and name in RECORD:
+        elif current is not None and name in names:
             if name in current:
-                raise MeasurementError(f"grid point {len(records) - 1}: {name} printed twice")
+                raise MeasurementError(f"{kind} point {len(records) - 1}: {name} printed twice")
             current[name] = value
-    points = grid_points()
-    if len(records) != len(points):
-        raise MeasurementError(f"{len(records)} grid points printed, {len(points)} expected")
-    for n, (record, (temp, vdd, code)) in enumerate(zip(records, points)):
-        missing = [name for name in RECORD if name not in record]
+    if len(records) != count:
+        raise MeasurementError(f"{len(records)} {kind} points printed, {count} expected")
+    for n, record in enumerate(records):
+        missing = [name for name in names if name not in record]
         if missing:
-            raise MeasurementError(f"grid point {n}: {', '.join(missing)} not printed")
+            raise MeasurementError(f"{kind} point {n}: {', '.join(missing)} not printed")
+    return records
+
+
+def grid_records(log):
+    """[{name: value}] of the grid points in the order the deck prints them.
+
+    Each point opens with `grid_point = n` and must then print every name
+    of RECORD once, at the temperature, supply and code of grid_points().
+    """
+    points = grid_points()
+    records = _points(log, "grid", RECORD, len(points))
+    for n, (record, (temp, vdd, code)) in enumerate(zip(records, points)):
         if (record["grid_temp"], record["grid_vdd"], record["grid_code"]) != (temp, vdd, code):
             raise MeasurementError(f"grid point {n} is at {record['grid_temp']:g} C, {record['grid_vdd']:g} V, code "
                                    f"{record['grid_code']:g}, not {temp:g} C, {vdd:g} V, code {code}")
@@ -87,28 +95,9 @@ def passive_records(log):
     Each point opens with `passive_point = n` and prints every name of
     PASSIVE_RECORD once; a missing, repeated, misplaced or non-positive value raises.
     """
-    records, current = [], None
-    for line in log.splitlines():
-        match = spice.VALUE.match(line)
-        if not match:
-            continue
-        name, value = match[1].lower(), float(match[2])
-        if name == "passive_point":
-            if int(value) != len(records):
-                raise MeasurementError(f"passive point {int(value)} printed out of order")
-            current = {}
-            records.append(current)
-        elif current is not None and name in PASSIVE_RECORD:
-            if name in current:
-                raise MeasurementError(f"passive point {len(records) - 1}: {name} printed twice")
-            current[name] = value
     points = passive_points()
-    if len(records) != len(points):
-        raise MeasurementError(f"{len(records)} passive points printed, {len(points)} expected")
+    records = _points(log, "passive", PASSIVE_RECORD, len(points))
     for n, (record, (temp, vdd)) in enumerate(zip(records, points)):
-        missing = [name for name in PASSIVE_RECORD if name not in record]
-        if missing:
-            raise MeasurementError(f"passive point {n}: {', '.join(missing)} not printed")
         if (record["passive_temp"], record["passive_vdd"]) != (temp, vdd):
             raise MeasurementError(f"passive point {n} is at {record['passive_temp']:g} C, {record['passive_vdd']:g} V, "
                                    f"not {temp:g} C, {vdd:g} V")
