@@ -253,7 +253,8 @@ are rendered from the GDS by `layout/render.py`.
 
 The comparator's own run simulates its merged extraction (fingers merged as
 the schematic splits them, every capacitor kept), as pelwideband.toml does:
-finger by finger, one cmpoff run takes 4.6 min in place of 1.1. On that
+finger by finger, one cmpoff run took 4.6 min in place of 1.1 before
+cmpoff's decision run had a 1 ns step ceiling (now 15 s at tt). On that
 netlist cmpoff at tt reads an offset of -0.57 mV, 220.8 uA and a decision
 time of 40.1 ns, against -0.64 mV, 220.8 uA and 30.75 ns on the schematic;
 the wiring on d1, e2, e3 and the output nets adds 3 to 5 ns each, well inside
