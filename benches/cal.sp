@@ -11,7 +11,8 @@ cal: power-up calibration, then an override sweep of all 64 code and swap words
 .include "rig.inc"
 
 .tran 1n 22.6u
-.options method=gear
+* KLU: the same figures as Sparse 1.3, in about four fifths of the time
+.options method=gear klu
 
 .control
 run

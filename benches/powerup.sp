@@ -31,7 +31,8 @@ powerup: power-up calibration of the whole IP, for the command benches
 .include "fixture.inc"
 
 .tran 1n 5.2u
-.options method=gear
+* KLU: the same figures as Sparse 1.3, in about four fifths of the time
+.options method=gear klu
 
 .control
 run

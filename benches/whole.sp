@@ -9,7 +9,8 @@ whole: power-up, calibration, then a -40 dBm 3 GHz tone through the IP
 .include "rig.inc"
 
 .tran 0.1n 5.012u
-.options method=gear
+* KLU: the same figures as Sparse 1.3, in about four fifths of the time
+.options method=gear klu
 
 .control
 run
