@@ -62,7 +62,15 @@ each reach SIGNOFF PASS in their own configurations. What is not built or not
 met yet stands in `signoff/pending`, outside signoff's rows: the assembled
 top, the core's area budget, and two findings of the logic bench.
 
-The table is written by `doc/tables.py` from that run's report. It gives the
+`.ci/run` on a clean clone of eba5ce4, with an empty HOME, passed in 27 min on
+8 cores with 176 CPU-minutes (user and system): 350 tests, SIGNOFF PASS for
+pelwideband with every row met, the spread goal at 1.41 dB and the four faults
+caught, and SIGNOFF PASS for each of the six leaves. Its figures equal those
+of the table below except whole_tt, 14.312 dB against 14.314 dB: from
+eba5ce4 on, the cal, whole and powerup transients run on the KLU solver
+(notes/transient-solver.md).
+
+The table is written by `doc/tables.py` from the report of the run of 0f06ba9. It gives the
 least, the typical and the greatest value over the corners tt (1.8 V, 27 C),
 ss_hot (1.62 V, 105 C, res/cap high), ss_cold (1.62 V, -40 C, res/cap high)
 and ff_cold (1.98 V, -40 C, res/cap low), and the worst with the corner where
