@@ -37,6 +37,7 @@ from PIL import Image  # noqa: E402
 
 from pelwideband import bench, meas, spice, tone, waves  # noqa: E402
 from pelwideband.meas import MeasurementError  # noqa: E402
+from pelwideband.views import calibrated_code  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
@@ -91,16 +92,6 @@ def logged(path):
     if not path.is_file():
         raise MeasurementError(f"{path}: missing command log")
     return spice.values(path.read_text(errors="replace"))
-
-
-def calibrated_code(path):
-    """The calibrated code that a command bench printed as `code = N` in its command.log."""
-    code = logged(path).get("code")
-    if code is None:
-        raise MeasurementError(f"{path}: no `code = N` line")
-    if code != int(code) or not 0 <= code <= 31:
-        raise MeasurementError(f"{path}: garbled, code = {code:g} is not a 5-bit code")
-    return int(code)
 
 
 def logged_figure(path, name):

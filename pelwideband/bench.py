@@ -402,16 +402,15 @@ def vref(context):
     should move neither; code_change and s21_3g_change_db are the largest
     moves from the 1.2 V figures.
     """
+    labels = {step: f"{round(VREF * step * 1000)}mv" for step in (1.0, *VREF_STEPS)}
     figures = {}
-    for step in (1.0, *VREF_STEPS):
-        level = VREF * step
-        code, _ = calibrate(context, vref=level)
-        label = f"{round(level * 1000)}mv"
+    for step, label in labels.items():
+        code, _ = calibrate(context, vref=VREF * step)
         network = sparams(context, code, {"cal": code}, name=f"vref_{label}")["cal"]
         figures[f"code_{label}"] = code
         figures[f"s21_3g_{label}_db"] = meas.band_figures(meas.forward(network, 2e9, 4e9))["s21_3g_db"]
-    nominal = f"{round(VREF * 1000)}mv"
-    others = [f"{round(VREF * step * 1000)}mv" for step in VREF_STEPS]
+    nominal = labels[1.0]
+    others = [labels[step] for step in VREF_STEPS]
     figures["code_change"] = max(abs(figures[f"code_{label}"] - figures[f"code_{nominal}"]) for label in others)
     figures["s21_3g_change_db"] = max(abs(figures[f"s21_3g_{label}_db"] - figures[f"s21_3g_{nominal}_db"]) for label in others)
     return figures

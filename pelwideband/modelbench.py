@@ -316,7 +316,7 @@ class Fit:
         pzero = np.zeros_like(ptemp)
         value = lambda name, what: np.array([runs[name][point][what] for point in points])
         surface = lambda values: fit.Surface(pzero, ptemp, pvdd, values, degrees=(0, 3, 1))
-        self.passive = {what: surface(value(rescap, what)) for what in ("r_unit", "c_mim", "c_cd", "i0")}
+        self.passive = {what: surface(value(rescap, what)) for what in ("r_unit", "c_cd")}
         self.scales = {name: {what: surface(value(name, what) / value(rescap, what)) for what in ("r_unit", "c_mim", "c_cd")}
                        for name in RESCAPS}
         self.i0_exponent = surface(-np.log(value("high", "i0") / value("low", "i0"))

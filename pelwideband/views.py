@@ -4,25 +4,32 @@
 # python3 -m pelwideband.views RUNS OUT
 #   RUNS: the output folder of `signoff sim signoff/pelwideband.toml amp package`
 #   at the four corners; OUT gets pelwideband_DUT_CORNER.s2p for each.
-import re
 import sys
 from pathlib import Path
 
-from . import bench, meas
+from . import bench, meas, spice
 from .meas import MeasurementError
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 VIEWS = {"die": "amp", "package": "package"}     # view: the bench that writes BENCH_cal.s2p
-CODE = re.compile(r"(?m)^\s*code\s*=\s*(\d+)\s*$")
 
 
 def calibrated_code(log_path):
-    """The calibrated code a command bench printed, from its log; none, or two different, raise."""
+    """The calibrated code that a command bench printed as `code = N` in its log; a missing log, no such line,
+    two different codes, or a value that is not a 5-bit code raises."""
     path = Path(log_path)
-    codes = set(CODE.findall(path.read_text(errors="replace"))) if path.is_file() else set()
-    if len(codes) != 1:
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing command log")
+    matches = (spice.VALUE.match(line) for line in path.read_text(errors="replace").splitlines())
+    codes = {float(match[2]) for match in matches if match and match[1].lower() == "code"}
+    if not codes:
+        raise MeasurementError(f"{path}: no `code = N` line (0 calibrated codes printed, not one)")
+    if len(codes) > 1:
         raise MeasurementError(f"{path}: {len(codes)} calibrated codes printed, not one")
-    return int(codes.pop())
+    code = codes.pop()
+    if code != int(code) or not 0 <= code <= 31:
+        raise MeasurementError(f"{path}: garbled, code = {code:g} is not a 5-bit code")
+    return int(code)
 
 
 def touchstone(runs, out):
