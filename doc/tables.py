@@ -111,14 +111,14 @@ def entries(table, values):
 
 
 def markdown(rows, label):
-    lines = [f"| Row | Limit | Min | Typ ({TYPICAL}) | Max | Worst, {label} | At | Status |", "|---|---|---|---|---|---|---|---|"]
+    lines = [f"Every figure in this table is from the {label}.", "", f"| Row | Limit | Min | Typ ({TYPICAL}) | Max | Worst | At | Status |", "|---|---|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(cell.replace("|", "\\|") for cell in row) + " |" for row in rows]
     return lines
 
 
 def rst(rows, label):
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 34 12 9 9 9 9 12 6", "",
-             "   * - Row", "     - Limit", "     - Min", f"     - Typ ({TYPICAL})", "     - Max", f"     - Worst, {label}",
+    lines = [f"Every figure in this table is from the {label}.", "", ".. list-table::", "   :header-rows: 1", "   :widths: 34 12 9 9 9 9 12 6", "",
+             "   * - Row", "     - Limit", "     - Min", f"     - Typ ({TYPICAL})", "     - Max", "     - Worst",
              "     - At", "     - Status"]
     for row in rows:
         lines.append(f"   * - {row[0]}")
