@@ -301,8 +301,11 @@ make test        # the measurement and logic tests (pytest)
 `.ci/run` calls `make layout`, `make extracted` and `make test`, and then
 `signoff run` on each configuration in `signoff/`. It ends by printing its wall time
 and its CPU time (the user and system time of every child), from which the
-wall time on a machine with fewer cores can be judged: the 176 CPU-minutes
-of the run of eba5ce4 come to about 90 min on 2 cores, inside CI's 120. `make signoff` runs the
+wall time on a machine with fewer cores can be judged. Two clean-clone runs
+of the same benches gave 176 CPU-minutes (eba5ce4, 27 min) and 224.5
+CPU-minutes (76ee657, 33.3 min, printed by the run itself) on this 8-core
+machine; the second comes to about 112 min on 2 cores, near CI's 120, and
+is over the 30 minutes meant for 8 cores. `make signoff` runs the
 sign-off of the IP alone; `make crossings` and `make mismatch` run the studies
 of doc/crossings.rst, `make sweeps` the model's calibration against supply and
 temperature (doc/sweeps.rst), `make plots` the datasheet's plots from the
