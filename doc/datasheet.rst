@@ -15,13 +15,15 @@ over -40 to 105 C and drives a 50-ohm load from a 50-ohm source.
 The input stage is an inductively degenerated nfet_01v8_lvt device (M1, 480 um
 at L = 0.15 um) with a dual resonance at the gate and the source node and a
 res_high_po load peaked by a small inductor; a cascode stage with an RD-LD-CD
-load follows into the 50-ohm port. Gain is held against process and
-temperature by calibration: at power-up a two-pass SAR state machine trims the
-bias of both stages through a 5-bit current DAC until a 1/8-scale replica of
-M1, loaded by res_high_po, shows gm_r RS = 19/7, a ratio taken from a resistor
-divider. The DAC's unit current comes from an on-chip constant-gm generator
-whose gm RB is set by the same resistor, so a code found at one end of the
-temperature range still holds the gain at the other.
+load follows into the 50-ohm port. At power-up a two-pass SAR state machine
+trims the bias of both stages through a 5-bit current DAC until a 1/8-scale
+replica of M1, loaded by res_high_po, shows gm_r RS = 19/7, a ratio taken
+from a resistor divider. The trim holds the replica's gm_r RS at 19/7; the
+main path's gain does not follow the replica, and at the four corners the
+trimmed S21 at 3 GHz spreads about as far from typical as at the fixed reset
+code (section 6 prints both). The DAC's unit current comes from an on-chip
+constant-gm generator whose gm RB is set by the same resistor, so a code found
+at one end of the temperature range still holds the gain at the other.
 
 Every figure below names the run that made it and says whether it comes from
 the schematics, the extracted layout or the model.
@@ -203,8 +205,8 @@ or the calculation behind it.
      - Shown by
    * - Supplies VDD1, VDD2, VDDA
      - 1.62 to 1.98 V, together
-     - every row at the four corners; the three supplies are one net on the
-       benches
+     - every row at the four corners, the trimmed spread at the corners only
+       (section 10); the three supplies are one net on the benches
    * - Die temperature
      - -40 to 105 C
      - the corners
@@ -876,10 +878,9 @@ The same run at each corner, on the die:
      - 92.7
 
 S21 falls across the band by 1.71 to 2.15 dB from 2 to 4 GHz (1.83 dB at
-tt): LPK is 1 nH, so that D1's load follows RL and the trimmed gain holds
-over the resistor corner, and the band's top is left to LD and CD. Input P1dB
-at 3 GHz is -18.4 dBm at tt (p1db bench, stepped tones); the stretch row asks
--18 dBm. The margins of the band rows on the die are 1.68 dB of S21 and
+tt): LPK is 1 nH, so that D1's load follows RL, and the band's top is left
+to LD and CD. Input P1dB at 3 GHz is -18.4 dBm at tt (p1db bench, stepped
+tones); the stretch row asks -18 dBm. The margins of the band rows on the die are 1.68 dB of S21 and
 1.48 dB of S11 (both ss_hot). The substrate capacitance of the MIM plates of
 CB, CC and CO is estimated in the top from the SKY130 Magic technology file
 (section "extract", style ngspice: metal3 and metal4 area and perimeter
@@ -1226,8 +1227,8 @@ rail flag's revision, ``signoff sim signoff/pelwideband.toml fsm_flow``).
 ----------------
 
 Every locked row, every row of the package and the goal on the trimmed
-spread are met in the sign-off run of revision 0f06ba9. What is not met or
-not built stands in ``signoff/pending``, which CI prints:
+spread are met at the four corners in the sign-off run of revision 0f06ba9.
+What is not met or not built stands in ``signoff/pending``, which CI prints:
 
 - Two findings of the logic bench in rtl/sar_fsm.sv, not mended: rst_n is
   released into the flops without a release synchroniser, and ovr_word is
@@ -1236,12 +1237,17 @@ not built stands in ``signoff/pending``, which CI prints:
   are estimates, and no LVS checks that its three ground groups stay apart.
 - The six leaves come to 0.133 mm2 against the core's budget of 0.08 mm2
   (section 11).
+- The trimmed spread between the corners (below).
 
-The trimmed spread is met at 1.41 dB (ff_cold +1.41 dB, ss_hot -1.36 dB)
-against 1.5 dB, with about a third of a code step of margin: a search one code
-lower at ss_hot reads 1.7 dB (notes/gain-spread.md). The stretch rows, which
-gate nothing, are printed by every sign-off run: input P1dB at 3 GHz is
--18.4 dBm against -18 dBm, and S11 -6.52 dB against -10 dB.
+The trimmed spread is met at the four corners, at 1.41 dB (ff_cold at +1.41
+dB, ss_hot at -1.36 dB) against 1.5 dB. Between the corners it fails: at slow
+devices, high resistors and MIMs and 105 C, with the supply near 1.7 V, the
+search lands one code lower than at 1.62 V, and since S21 at a fixed code
+rises with the supply, the trimmed S21 at 3 GHz there lies more than 1.5 dB
+below its value at tt. The sign-off benches run the four corners only, and no
+run of the project's gives a figure for that case. The stretch rows, which
+gate nothing, are printed by every sign-off run: input P1dB at 3 GHz is -18.4
+dBm against -18 dBm, and S11 -6.52 dB against -10 dB.
 
 11. Layout and area
 -------------------

@@ -7,8 +7,10 @@ nfet_01v8_lvt device with a shunt-peaked res_high_po load, followed by a
 cascode stage into the 50-ohm port. At power-up a SAR state machine trims the
 bias of both stages through a 5-bit DAC until a 1/8-scale replica of the input
 device, loaded by res_high_po, shows gm R equal to a ratio taken from a
-resistor divider, so the gain follows a resistor ratio rather than the process
-and the temperature. The DAC's reference comes from an on-chip constant-gm
+resistor divider. The trim holds the replica's gm_r RS at 19/7; the main
+path's gain does not follow the replica, and at the four corners the trimmed
+S21 at 3 GHz spreads about as far from typical as at the fixed reset code
+(section 2 prints both). The DAC's reference comes from an on-chip constant-gm
 generator, so a code found at one end of the temperature range still holds
 the gain at the other.
 
@@ -56,11 +58,13 @@ on the schematic" where it also holds the kit's standard-cell buffers, which
 come from the kit's own netlists (the power-up and transient benches).
 
 In that run every row of the specification and every row of the project is
-met, the goal on the trimmed spread is met (1.41 dB against 1.5 dB), the four
-planted faults are caught, and the verdict is SIGNOFF PASS. The six leaves
-each reach SIGNOFF PASS in their own configurations. What is not built or not
-met yet stands in `signoff/pending`, outside signoff's rows: the assembled
-top, the core's area budget, and two findings of the logic bench.
+met, the goal on the trimmed spread is met (1.41 dB against 1.5 dB) at the
+four corners; between them it fails (datasheet section 10). The four planted
+faults are caught, and the verdict is SIGNOFF PASS. The six leaves each reach
+SIGNOFF PASS in their own configurations. What is not built or not met yet
+stands in `signoff/pending`, outside signoff's rows: the assembled top, the
+core's area budget, the trimmed spread between the corners, and two findings
+of the logic bench.
 
 `.ci/run` on a clean clone of eba5ce4, with an empty HOME, passed in 27 min on
 8 cores with 176 CPU-minutes (user and system): 350 tests, SIGNOFF PASS for
