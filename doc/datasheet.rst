@@ -880,8 +880,8 @@ The same run at each corner, on the die:
 S21 falls across the band by 1.71 to 2.15 dB from 2 to 4 GHz (1.83 dB at
 tt): LPK is 1 nH, so that D1's load follows RL, and the band's top is left
 to LD and CD. Input P1dB at 3 GHz is -18.4 dBm at tt (p1db bench, stepped
-tones); the stretch row asks -18 dBm. The margins of the band rows on the die are 1.68 dB of S21 and
-1.48 dB of S11 (both ss_hot). The substrate capacitance of the MIM plates of
+tones); the stretch row asks -18 dBm. The margins of the band rows on the die
+are 1.68 dB of S21 and 1.48 dB of S11 (both ss_hot). The substrate capacitance of the MIM plates of
 CB, CC and CO is estimated in the top from the SKY130 Magic technology file
 (section "extract", style ngspice: metal3 and metal4 area and perimeter
 capacitance to substrate) as Magic extracts a 2 x 2 array of 27.5 um units
